@@ -1,0 +1,56 @@
+from pathlib import Path
+
+from .render import render
+
+PORTS_HEAD = ("in", "out")
+
+
+def ports(spec):
+    return [*PORTS_HEAD, *(f"b{bit}" for bit in range(1, spec.codes)), "vdd", "vss"]
+
+
+def slices(spec):
+    """(slice, units, enable net, inverted enable net) with S0 held on."""
+    found = []
+    for index, count in enumerate(spec.slice_units):
+        if index == 0:
+            found.append((0, count, "vdd", "vss"))
+        else:
+            found.append((index, count, f"b{index}", f"b{index}n"))
+    return found
+
+
+def units(spec):
+    listed = []
+    for index, count, en, enb in slices(spec):
+        listed += [{"slice": index, "en": en, "enb": enb}] * count
+    return listed
+
+
+def codes(spec):
+    """Bits per code: code k asserts b1 to bk."""
+    return [[1 if bit <= code else 0 for bit in range(1, spec.codes)] for code in range(spec.codes)]
+
+
+def schematic(spec, sizing):
+    return render("amplifier.spice.j2", cell=spec.cell, design=spec.name, ports=ports(spec), codes=spec.codes,
+                  units=units(spec), d=sizing.devices, decap=sizing.decap, r=sizing.resistors)
+
+
+def bench(name, spec):
+    low, high = spec.band
+    return render(f"{name}.sp.j2", cell=spec.cell, design=spec.name, ports=ports(spec), bits=spec.codes - 1,
+                  codes=codes(spec), low=low, high=high, low_mhz=round(low / 1e6), high_mhz=round(high / 1e6),
+                  points=int(round((high - low) / 4e6)) + 1)
+
+
+def write(spec, sizing, folder):
+    folder = Path(folder)
+    (folder / "benches").mkdir(parents=True, exist_ok=True)
+    written = [folder / f"{spec.cell}.spice"]
+    written[0].write_text(schematic(spec, sizing))
+    for name in ("ac",):
+        path = folder / "benches" / f"{name}.sp"
+        path.write_text(bench(name, spec))
+        written.append(path)
+    return written
