@@ -1,0 +1,49 @@
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+DESIGN ?= tvws-rf-amp
+DESIGNS := tvws-rf-amp
+
+.PHONY: all venv netlist layout build signoff test unit clean
+.PHONY: $(addprefix build-,$(DESIGNS)) $(addprefix signoff-,$(DESIGNS))
+
+all: signoff
+
+# ENVIRONMENT
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+venv: $(VENV)/installed
+
+# ONE DESIGN
+build-%: $(VENV)/installed
+	$(BIN)/broadstep netlist specs/$*.toml
+	$(BIN)/broadstep layout specs/$*.toml
+
+signoff-%: build-%
+	signoff run signoff/$*.toml
+
+netlist: $(VENV)/installed
+	$(BIN)/broadstep netlist specs/$(DESIGN).toml
+
+layout: $(VENV)/installed
+	$(BIN)/broadstep layout specs/$(DESIGN).toml
+
+build: build-$(DESIGN)
+
+signoff: signoff-$(DESIGN)
+
+# TESTS
+unit: $(VENV)/installed
+	$(BIN)/pytest -q
+
+test: unit
+	@status=0; for design in $(DESIGNS); do \
+		$(MAKE) --no-print-directory signoff-$$design || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build
