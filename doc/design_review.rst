@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it and reported faults that they could show. A second review of the plan added two cases (R1 and R2 below). Each finding keeps its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - 1
+     - The switch to ``in`` was left out of the noise model. At the trip point it conducts through its nfet with little overdrive and with body effect, so noise_470 and noise_698 fail at ss_hot.
+     - high
+     - The switch is sized for noise. The hand-budget switch of 24 um gave 2.09 nV/rtHz at ss_hot on the schematic, so it is 48 um of nfet per unit (1.66 nV/rtHz). The equations and the optimiser will hold it as a variable.
+     - ``signoff sim signoff/tvws-rf-amp.toml ac --schematic`` at ss_hot (designs/tvws-rf-amp/README.md), and the noise rows on the extracted netlist in CI. The model check and the bench check of eight transconductors behind 1 kOhm are not built yet.
+   * - 2
+     - gain_max_698 at ss_hot falls to about 12 dB with res low, 100 C and a real switch.
+     - high
+     - The sizing is checked at every corner of the limits file. The schematic gives 14.28 dB at ss_hot.
+     - gain_max_698 at ss_hot on the extracted netlist in CI. The model check at ss_hot is not built yet.
+   * - 3
+     - Noise at codes 0 to 2 is larger than the enabled units alone predict, because disabled units are biased and ``vb`` noise reaches ``out``.
+     - medium
+     - The ac testbench prints input-referred noise at every code (noise_cK_470_nv, noise_cK_698_nv). The equations with all eight units are not coded yet.
+     - The ac testbench in CI. The model check at every code is not built yet.
+   * - 4
+     - A half-length load resistor moves code 3 gain by only 0.6 to 1.0 dB, so no gain row fails and the fault entry would fail CI.
+     - high
+     - Not built yet. The fault must list lvs, the layout check and a gain row only where the prediction says it falls. signoff does not compare resistor bodies in LVS, so the lvs part needs a 'tool:' row or another catch.
+     - The fault entry, not planted yet.
+   * - 5
+     - A half-width input device is caught only in S0.
+     - medium
+     - Not built yet. The fault goes on S0.
+     - The fault entry, not planted yet.
+   * - 6
+     - ``out`` shorted to ``vdd`` gives a zero AC output, so the logarithm fails and ngspice voids the run.
+     - medium
+     - The ac testbench floors every magnitude at 1e-9 before the logarithm and divides only by floored values.
+     - The bench check with ``out`` tied to the supply is not built yet.
+   * - 7
+     - Continuous widths cannot be drawn at a fixed finger width, and a replica in another model bin moves its trip point.
+     - medium
+     - sizing.json holds whole finger counts and one finger width per device type. The schematic and the layout both read it.
+     - ``tests/test_sizing.py`` and ``tests/test_netlist.py``, and lvs in CI. The check at the rounded point belongs to the optimiser, not built yet.
+   * - 8
+     - The LEF was written after sign-off, so sign-off judged a stale one.
+     - medium
+     - Not built yet. Magic writes the LEF after the layout, and a rebuilt entry compares it.
+     - A clean-clone CI run once the LEF exists.
+   * - 9
+     - CI time, with the two-tone run on the extracted netlist at 3 to 7 minutes.
+     - medium
+     - The two-tone testbench is not built yet. Its run must be timed at ss_hot before the budget is fixed.
+     - The CI log prints the time of ``make test``.
+   * - 10
+     - Cin left out the Miller term, so code 3 Cin is near 400 fF, not 159 fF.
+     - medium
+     - Not built yet. Cgd(1 + A) goes into Cin for every code.
+     - The model check of Cin, not built yet.
+   * - R1
+     - A Verilog-A model that takes its noise from the code 3 figure is far too quiet at the low codes. In ``signoff sim signoff/tvws-rf-amp.toml ac --schematic`` at commit 28e9263, tt gives 13.5 nV/rtHz at code 0 against 1.09 nV/rtHz at code 3 (470 MHz), a factor of 12.
+     - medium
+     - The ac testbench prints noise at every code. The Verilog-A model must build its noise table from those figures, and its check must compare .noise of the compiled model with the transistor bench at codes 0 and 3.
+     - Not built yet. The rule stands in the pending row of the Verilog-A model.
+   * - R2
+     - A fixed output pole of at least 1 GHz uses up the gain and current margins. We ran the ac testbench on the schematic (``signoff sim ... ac --schematic``) with a copy of sizing.json at commit 28e9263 whose load_up and load_down sections were raised from 2 to 3 and to 4. 1.5 times the load conductance (three sections a side) still left the pole near 0.93 GHz at ss_hot, lowered gain_max_698 there from 14.28 to 12.93 dB, and raised the ff_cold current from 6.52 to 7.01 mA. Twice the load conductance missed gain_max_698 (11.69 dB).
+     - medium
+     - No fixed pole. The optimiser must choose the load from the binding gain, noise, step and current rows with their margins, and improve the stretch flatness only with what is left.
+     - Not built yet. The rule stands in the pending row of the optimiser.

@@ -1,0 +1,45 @@
+# broad-step
+
+```
+make          # build tvws-rf-amp from specs/tvws-rf-amp.toml and run its sign-off
+make test     # unit tests, then build every design from source and run the sign-off of each
+```
+
+broad-step sizes, draws and signs off a four-step RF variable-gain amplifier on SKY130 from one specification file. The amplifier is a complementary transconductor (nfet_01v8 and pfet_01v8), self-biased through a poly feedback resistor, split into eight gate-steered unit slices. Code k connects 2^k units to the input, so each gain step is close to 6 dB.
+
+## Tools
+
+The flow needs these tools on PATH, with sky130A under `$PDK_ROOT`:
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, parasitic extraction and every specification row over corners and mismatch |
+| ngspice 45 | schematic runs through `signoff sim` |
+| Magic 8.3, netgen, KLayout | called by `signoff` for DRC, extraction and LVS |
+| Python 3.11 or newer | the `broadstep` package, installed into `.venv` by the Makefile with numpy, jinja2 and gdstk from PyPI |
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`), and such a design is not released.
+
+## Flow
+
+| step | command | output |
+|---|---|---|
+| schematic and testbenches | `broadstep netlist specs/NAME.toml` | `build/NAME/CELL.spice`, `build/NAME/benches/` |
+| layout | `broadstep layout specs/NAME.toml` | `build/NAME/gds/CELL.gds` |
+| sign-off | `signoff run signoff/NAME.toml` | `build/signoff/NAME/report.json` |
+
+The sizing of each design is committed in `designs/NAME/sizing.json` as whole finger counts, one finger width per device type, and resistor sections and lengths. The schematic and the layout are both drawn from it.
+
+While sizing, `signoff sim signoff/NAME.toml ac --schematic` runs the ac testbench on the schematic at every corner and on the mismatch samples in a few seconds.
+
+## Folders
+
+| folder | contents |
+|---|---|
+| `broadstep/` | the Python package: specification reader, PDK tables, sizing, netlist rendering and the gdstk layout generator |
+| `broadstep/templates/` | Jinja2 templates of the schematic and the testbenches |
+| `specs/` | one specification file per design |
+| `designs/NAME/` | committed sizing of each design, with a note on how it was derived |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests; `tests/cases/` holds inputs the project wrote, `tests/fixtures/` files from elsewhere |
+| `doc/` | design notes and the design review table |
