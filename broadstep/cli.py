@@ -27,9 +27,9 @@ def command_netlist(arguments):
 
 
 def command_layout(arguments):
+    specification, sized = _design(arguments)
     from .layout import amplifier
 
-    specification, sized = _design(arguments)
     path = Path("build", specification.name, "gds", f"{specification.cell}.gds")
     amplifier.write(specification, sized, path)
     print(f"wrote {path}")

@@ -45,9 +45,91 @@ LAYERS = {
     "boundary": (235, 4),
 }
 
+# RULES
+RULES = {
+    "nwell.space": 1.27,
+    "nwell.enclose_ntap": 0.18,  # difftap.10
+    "nwell.space_ndiff": 0.34,  # difftap.9
+    "nwell.space_ptap": 0.13,  # difftap.11
+    "diff.space": 0.27,  # difftap.3, diff or tap to diff or tap
+    "poly.width": 0.15,
+    "poly.space": 0.21,
+    "poly.tap_space": 0.055,  # poly.5
+    "poly.endcap": 0.13,  # poly.8
+    "poly.resistor_space": 0.48,  # poly.9
+    "licon.size": 0.17,
+    "licon.space": 0.17,
+    "licon.diff_enclose": 0.04,  # licon.5a
+    "licon.diff_enclose_end": 0.06,  # licon.5c
+    "licon.tap_enclose_end": 0.12,  # licon.7
+    "licon.gate_space": 0.055,  # licon.11
+    "licon.poly_enclose": 0.05,  # licon.8
+    "licon.poly_enclose_end": 0.08,  # licon.8a
+    "licon.poly_pdiff_space": 0.235,  # licon.9 with psdm.5a
+    "licon.npc_space": 0.09,  # licon.4, contact on diff or tap to npc
+    "licon.resistor_width": 0.19,  # licon.1b
+    "licon.resistor_length": 2.0,  # licon.1c
+    "npc.width": 0.27,
+    "npc.space": 0.27,
+    "npc.enclose_licon": 0.1,  # npc.5
+    "npc.gate_space": 0.09,  # npc.4
+    "implant.enclose_diff": 0.125,  # nsd.5a, psd.5a
+    "implant.space": 0.38,  # nsdm.1, psdm.1
+    "resistor.implant_enclose": 0.2,  # rpm.3, urpm.3
+    "resistor.implant_width": 1.27,  # rpm.1a
+    "resistor.implant_space": 0.84,  # rpm.2
+    "resistor.psdm_enclose": 0.11,
+    "resistor.npc_enclose": 0.095,
+    "resistor.head_enclose": 0.08,  # poly head and marker around the contact slot
+    "li.space": 0.17,
+    "li.enclose_licon": 0.0,
+    "li.enclose_licon_end": 0.08,  # li.5
+    "li.area": 0.0561,
+    "mcon.size": 0.17,
+    "mcon.space": 0.19,
+    "li.enclose_mcon": 0.0,
+    "met1.enclose_mcon": 0.03,
+    "met1.enclose_mcon_end": 0.06,
+    "met1.space": 0.14,
+    "met1.area": 0.083,
+    "via.size": 0.15,
+    "via.space": 0.17,
+    "met1.enclose_via": 0.055,
+    "met1.enclose_via_end": 0.085,
+    "met2.enclose_via": 0.055,
+    "met2.enclose_via_end": 0.085,
+    "met2.space": 0.14,
+    "met2.area": 0.0676,
+    "via2.size": 0.2,
+    "via2.space": 0.2,
+    "met2.enclose_via2": 0.04,
+    "met2.enclose_via2_end": 0.085,
+    "met3.enclose_via2": 0.065,
+    "met3.enclose_via2_end": 0.065,
+    "met3.area": 0.24,
+    "via3.size": 0.2,
+    "via3.space": 0.2,
+    "met3.enclose_via3": 0.06,
+    "met3.enclose_via3_end": 0.09,
+    "met4.enclose_via3": 0.065,
+    "met4.enclose_via3_end": 0.065,
+    "met4.area": 0.24,
+}
+
 
 class KitError(Exception):
     pass
+
+
+def rule(name):
+    try:
+        return RULES[name]
+    except KeyError:
+        raise KitError(f"no design rule named {name!r}") from None
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
 
 
 def pdk_root():

@@ -51,13 +51,21 @@ def test_missing_file_fails(tmp_path):
         spec.load(tmp_path / "absent.toml")
 
 
-def test_command_writes_nothing_on_a_bad_specification(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("text, message", [
+    (broken('name = "tvws-rf-amp"\n', ""), "missing key 'name'"),
+    (broken('capacitance = {value = 0.5, unit = "pF"}', 'capacitance = {value = 0.5, unit = "MHz"}'), "is a capacitance"),
+    (GOOD.replace("[supply]", "[supply"), "not a readable TOML file"),
+    (broken('kit = "sky130"', 'kit = "nokit"'), "unknown kit 'nokit'"),
+], ids=["missing key", "wrong unit", "garbled", "unknown kit"])
+@pytest.mark.parametrize("command", ["netlist", "layout"])
+def test_command_writes_nothing_on_a_bad_specification(tmp_path, monkeypatch, capsys, text, message, command):
     bad = tmp_path / "specs" / "bad.toml"
     bad.parent.mkdir()
-    bad.write_text(broken('kit = "sky130"', 'kit = "nokit"'))
+    bad.write_text(text)
     monkeypatch.chdir(tmp_path)
-    assert main(["netlist", str(bad)]) == 1
-    assert "unknown kit 'nokit'" in capsys.readouterr().err
+    assert main([command, str(bad)]) == 1
+    error = capsys.readouterr().err
+    assert message in error and len(error.strip().splitlines()) == 1
     assert sorted(path.name for path in tmp_path.rglob("*")) == ["bad.toml", "specs"]
 
 

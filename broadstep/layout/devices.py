@@ -1,0 +1,251 @@
+from .. import pdk
+from ..sizing import SOURCE_DRAIN_UM
+from .geometry import Block, Box, LayoutError, ceil_grid, cut_row, rule, snap
+
+
+def kind_of(device):
+    if device.model == pdk.NFET:
+        return "nfet"
+    if device.model == pdk.PFET:
+        return "pfet"
+    raise LayoutError(f"no drawing for {device.model}")
+
+
+def implant_of(kind):
+    return "nsdm" if kind == "nfet" else "psdm"
+
+
+def tag(value):
+    return f"{value:g}".replace(".", "p")
+
+
+class MosFrame:
+    """Coordinates shared by the transistor and the MOS capacitor: diffusion j is centred on x = j * pitch."""
+
+    def __init__(self, width, length):
+        self.width = width
+        self.length = length
+        self.source_drain = SOURCE_DRAIN_UM
+        if length < rule("poly.width") - 1e-9:
+            raise LayoutError(f"a gate {length} um long is below the poly width rule")
+        least = rule("licon.size") + 2 * rule("licon.gate_space")
+        if self.source_drain + 1e-9 < least:
+            raise LayoutError(f"source and drain of {self.source_drain} um leave no room for a contact ({least} um)")
+        self.pitch = snap(length + self.source_drain)
+        self.outer = snap(rule("licon.size") / 2 + rule("licon.diff_enclose_end"))
+        licon, space = rule("licon.size"), rule("licon.space")
+        self.licons = cut_row(rule("licon.diff_enclose"), width - rule("licon.diff_enclose"), licon, space)
+        if not self.licons:
+            raise LayoutError(f"a finger {width} um wide takes no contact")
+        end = rule("li.enclose_licon_end")
+        self.strip = (snap(self.licons[0] - licon / 2 - end), snap(self.licons[-1] + licon / 2 + end))
+
+        # gate side, above the diffusion
+        self.bar_licon = snap(max(self.strip[1] + rule("li.space"), width + rule("licon.poly_pdiff_space"),
+                                  width + rule("npc.gate_space") + rule("npc.enclose_licon")))
+        self.bar_centre = snap(self.bar_licon + licon / 2)
+        self.pad_width = snap(max(rule("mcon.size") + 2 * rule("met1.enclose_mcon_end"), rule("via.size") + 2 * rule("met1.enclose_via_end")))
+        self.pad_height = snap(max(rule("mcon.size") + 2 * rule("met1.enclose_mcon"), rule("via.size") + 2 * rule("met1.enclose_via")))
+        self.pad = (snap(self.bar_centre - self.pad_height / 2), snap(self.bar_centre + self.pad_height / 2))
+        self.rail_height = snap(rule("via.size") + 2 * rule("met1.enclose_via"))
+        self.top_rail = (snap(self.pad[1] + rule("met1.space")), snap(self.pad[1] + rule("met1.space") + self.rail_height))
+
+        # mcons on each strip, kept clear of the gate pads
+        mcon = rule("mcon.size")
+        stop = self.pad[0] - rule("met1.space") - rule("met1.enclose_mcon_end")
+        self.mcons = cut_row(self.strip[0], stop, mcon, rule("mcon.space"))
+        self.strip_metal = (snap(self.mcons[0] - mcon / 2 - rule("met1.enclose_mcon_end")),
+                            snap(self.mcons[-1] + mcon / 2 + rule("met1.enclose_mcon_end")))
+
+        # dummy gate contacts, below the diffusion
+        self.dummy_licon = snap(min(self.strip[0] - rule("li.space"), -rule("licon.poly_pdiff_space"),
+                                    -rule("npc.gate_space") - rule("npc.enclose_licon")) - licon)
+        rail_top = snap(self.strip_metal[0] - rule("met1.space"))
+        self.bottom_rail = (snap(rail_top - self.rail_height), rail_top)
+
+        # reach of every layer, for spacing rows of devices
+        self.npc_top = snap(self.bar_licon + licon + rule("npc.enclose_licon"))
+        self.npc_bottom = snap(self.dummy_licon - rule("npc.enclose_licon"))
+        self.poly_top = snap(self.bar_licon + licon + rule("licon.poly_enclose"))
+        self.poly_bottom = snap(self.dummy_licon - rule("licon.poly_enclose_end"))
+
+    def centre(self, index):
+        return snap(index * self.pitch)
+
+    def gate(self, index):
+        return snap((index + 0.5) * self.pitch)
+
+    def diffusion(self, gates):
+        return Box(-self.outer, 0, self.centre(gates) + self.outer, self.width)
+
+
+def draw_strip(block, frame, x, low_metal, high_metal):
+    licon, mcon = rule("licon.size"), rule("mcon.size")
+    for y in frame.licons:
+        block.rect("licon", Box.around(x, y, licon, licon))
+    block.rect("li1", Box(x - licon / 2, frame.strip[0], x + licon / 2, frame.strip[1]))
+    for y in frame.mcons:
+        block.rect("mcon", Box.around(x, y, mcon, mcon))
+    half = mcon / 2 + rule("met1.enclose_mcon")
+    block.rect("met1", Box(x - half, low_metal, x + half, high_metal))
+
+
+def draw_gate_bar(block, frame, xs, reach=None):
+    """Poly contacts at xs on a poly bar over them; the li bar also reaches the x range reach for gate pads."""
+    licon, mcon = rule("licon.size"), rule("mcon.size")
+    y0, y1 = frame.bar_licon, frame.bar_licon + licon
+    for x in xs:
+        block.rect("licon", Box(x - licon / 2, y0, x + licon / 2, y1))
+    contacts = Box(xs[0] - licon / 2, y0, xs[-1] + licon / 2, y1)
+    block.rect("poly", contacts.grow(rule("licon.poly_enclose_end"), rule("licon.poly_enclose")))
+    block.rect("npc", widen(contacts.grow(rule("npc.enclose_licon")), rule("npc.width")))
+    bar = contacts.grow(rule("li.enclose_licon_end"), 0)
+    if reach:
+        bar = bar.hull(Box(reach[0] - mcon / 2, y0, reach[1] + mcon / 2, y1))
+    return block.rect("li1", bar)
+
+
+def widen(box, least):
+    return box.grow(ceil_grid(max(0, least - box.width) / 2), ceil_grid(max(0, least - box.height) / 2))
+
+
+def gate_pad(block, frame, x):
+    mcon = rule("mcon.size")
+    block.rect("mcon", Box.around(x, frame.bar_centre, mcon, mcon))
+    return block.rect("met1", Box(x - frame.pad_width / 2, frame.pad[0], x + frame.pad_width / 2, frame.pad[1]))
+
+
+# TRANSISTOR
+
+def mosfet(device, up="a", pads=(), reach=None, name=None):
+    """A multi-finger transistor with a shorted dummy at each end.
+
+    Diffusion 0 and the last are the dummies' outer sides. Nets alternate a, b from diffusion 1; the strips
+    of net up rise to the top rail over the gate bar, the others drop to the bottom rail. Gate pads sit at the
+    diffusion indices in pads, beyond either end too, but never over a rising strip. Both rails run over the
+    diffusion indices reach, (first, last), which defaults to the device itself.
+    """
+    kind = kind_of(device)
+    fingers = device.fingers
+    frame = MosFrame(device.width, device.length)
+    gates = fingers + 2
+    nets = ["a"] + ["a" if (index - 1) % 2 == 0 else "b" for index in range(1, fingers + 2)]
+    nets.append(nets[-1])
+    if up not in ("a", "b"):
+        raise LayoutError(f"up must be a or b, not {up!r}")
+    rising = {index for index in range(1, fingers + 2) if nets[index] == up}
+    for index in pads:
+        if index in rising:
+            raise LayoutError(f"no gate pad fits over diffusion {index}, whose strip rises")
+
+    if not name:
+        marks = [*pads, *(reach or ())]
+        name = f"{kind}_w{tag(device.width)}_l{tag(device.length)}_m{fingers}_{up}" + "".join(f"_{mark}".replace("-", "n") for mark in marks)
+    block = Block(name)
+    licon = rule("licon.size")
+    diffusion = block.rect("diff", frame.diffusion(gates))
+    block.rect(implant_of(kind), diffusion.grow(rule("implant.enclose_diff")))
+
+    # gates
+    endcap = rule("poly.endcap")
+    for index in range(gates):
+        x = frame.gate(index)
+        if index in (0, gates - 1):
+            block.rect("poly", Box(x - device.length / 2, frame.dummy_licon, x + device.length / 2, device.width + endcap))
+        else:
+            block.rect("poly", Box(x - device.length / 2, -endcap, x + device.length / 2, frame.bar_licon))
+    real = [frame.gate(index) for index in range(1, gates - 1)]
+    spots = sorted({*real, *(frame.centre(index) for index in pads)})
+    bar = draw_gate_bar(block, frame, real, (spots[0], spots[-1]))
+    block.add_port("gate", "li1", bar)
+
+    # source and drain strips
+    first, last = reach or (0, gates)
+    top = Box(frame.centre(min(first, 0)) - frame.pad_width / 2, frame.top_rail[0],
+              frame.centre(max(last, gates)) + frame.pad_width / 2, frame.top_rail[1])
+    bottom = Box(top.x0, frame.bottom_rail[0], top.x1, frame.bottom_rail[1])
+    for index in range(1, gates):
+        x = frame.centre(index)
+        if index in rising:
+            draw_strip(block, frame, x, frame.strip_metal[0], top.y1)
+        else:
+            draw_strip(block, frame, x, bottom.y0, frame.strip_metal[1])
+    block.rect("met1", top)
+    block.rect("met1", bottom)
+    down = "b" if up == "a" else "a"
+    block.add_port(up, "met1", top)
+    block.add_port(down, "met1", bottom)
+
+    # dummies: gate and outer side on the net of the shared side
+    for outer, shared, gate in ((0, 1, 0), (gates, gates - 1, gates - 1)):
+        x_outer, x_shared, x_gate = frame.centre(outer), frame.centre(shared), frame.gate(gate)
+        for y in frame.licons:
+            block.rect("licon", Box.around(x_outer, y, licon, licon))
+        y0, y1 = frame.dummy_licon, frame.dummy_licon + licon
+        block.rect("li1", Box(x_outer - licon / 2, y0, x_outer + licon / 2, frame.strip[1]))
+        block.rect("li1", Box(x_shared - licon / 2, y0, x_shared + licon / 2, frame.strip[0] + licon))
+        block.rect("li1", Box(min(x_outer, x_shared) - licon / 2, y0, max(x_outer, x_shared) + licon / 2, y1))
+        contact = block.rect("licon", Box(x_gate - licon / 2, y0, x_gate + licon / 2, y1))
+        block.rect("poly", contact.grow(rule("licon.poly_enclose"), rule("licon.poly_enclose_end")))
+        block.rect("npc", widen(contact.grow(rule("npc.enclose_licon")), rule("npc.width")))
+
+    for index in pads:
+        block.add_port(f"gate@{index}", "met1", gate_pad(block, frame, frame.centre(index)))
+
+    block.facts.update(diffusion=diffusion)
+    return block
+
+
+# MOS CAPACITOR
+
+def mos_capacitor(device, rows, name=None):
+    """Gate on port gate, every source and drain on port bulk. Rows come in pairs that share one bulk rail."""
+    if kind_of(device) != "nfet":
+        raise LayoutError("the MOS capacitor is drawn as an nfet")
+    if device.fingers % rows or rows > 1 and rows % 2:
+        raise LayoutError(f"{device.fingers} fingers do not split into {rows} rows in pairs")
+    per_row = device.fingers // rows
+    frame = MosFrame(device.width, device.length)
+    block = Block(name or f"moscap_w{tag(device.width)}_l{tag(device.length)}_m{device.fingers}")
+    npc_top = frame.bar_licon + rule("licon.size") + rule("npc.enclose_licon")
+    height = snap(frame.pad[1] - frame.bottom_rail[0])
+    gap = snap(max(rule("met1.space"), rule("npc.space") + 2 * max(0, npc_top - frame.pad[1])))
+    for row in range(rows):
+        base = -(row // 2) * snap(2 * height + gap)
+        draw_cap_row(block, frame, per_row, base, flip=row % 2 == 1)
+    return block
+
+
+class Mirror:
+    """Draws into a block with y taken from base, turned over about the bottom rail when flip is set."""
+
+    def __init__(self, block, base, axis, flip):
+        self.block, self.base, self.axis, self.flip = block, base, axis, flip
+
+    def rect(self, layer, box):
+        if self.flip:
+            box = Box(box.x0, 2 * self.axis - box.y1, box.x1, 2 * self.axis - box.y0)
+        return self.block.rect(layer, box.moved(0, self.base))
+
+
+def draw_cap_row(block, frame, fingers, base, flip):
+    sheet = Mirror(block, base, frame.bottom_rail[0], flip)
+    licon, mcon = rule("licon.size"), rule("mcon.size")
+    diffusion = sheet.rect("diff", Box(-frame.outer, 0, frame.centre(fingers) + frame.outer, frame.width))
+    block.rect("nsdm", diffusion.grow(rule("implant.enclose_diff")))
+    xs = []
+    for index in range(fingers):
+        x = frame.gate(index)
+        sheet.rect("poly", Box(x - frame.length / 2, -rule("poly.endcap"), x + frame.length / 2, frame.bar_licon))
+        xs += cut_row(x - frame.length / 2 + rule("licon.poly_enclose_end"), x + frame.length / 2 - rule("licon.poly_enclose_end"),
+                      licon, rule("licon.space"))
+    bar = draw_gate_bar(sheet, frame, xs)
+    rail = Box(frame.centre(0) - frame.pad_width / 2, frame.bottom_rail[0], frame.centre(fingers) + frame.pad_width / 2, frame.bottom_rail[1])
+    for index in range(fingers + 1):
+        draw_strip(sheet, frame, frame.centre(index), rail.y0, frame.strip_metal[1])
+    block.add_port("bulk", "met1", sheet.rect("met1", rail))
+    for x in cut_row(bar.x0, bar.x1, mcon, rule("mcon.space")):
+        sheet.rect("mcon", Box.around(x, frame.bar_centre, mcon, mcon))
+    top = Box(bar.x0 - rule("met1.enclose_mcon_end"), frame.pad[0], bar.x1 + rule("met1.enclose_mcon_end"), frame.pad[1])
+    block.add_port("gate", "met1", sheet.rect("met1", top))
+    return diffusion

@@ -1,0 +1,110 @@
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from broadstep import netlist, pdk, sizing, spec
+from broadstep.layout import amplifier, rings
+
+ROOT = Path(__file__).resolve().parent.parent
+SIDE_GOAL_UM = 60.0
+
+
+@pytest.fixture(scope="module")
+def design():
+    read = spec.load(ROOT / "specs" / "tvws-rf-amp.toml")
+    sized = sizing.load(ROOT / "designs" / read.name / "sizing.json")
+    library = amplifier.build(read, sized)
+    return read, sized, {cell.name: cell for cell in library.cells}
+
+
+def polygons(cell, layer, depth=None):
+    number, datatype = pdk.LAYERS[layer]
+    return cell.get_polygons(depth=depth, layer=number, datatype=datatype)
+
+
+def gates(cell):
+    return gdstk.boolean(polygons(cell, "poly"), polygons(cell, "diff"), "and")
+
+
+def extent(polygon):
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    return (x1 - x0) * (y1 - y0)
+
+
+def gate_groups(cell):
+    """Gates per piece of merged poly: real fingers share the gate bar, each dummy stands alone."""
+    pieces = gdstk.boolean(polygons(cell, "poly"), [], "or")
+    return sorted(sum(1 for gate in gates(cell) if gdstk.inside([gate.points.mean(axis=0)], piece)[0]) for piece in pieces)
+
+
+def test_fingers_and_dummies(design):
+    read, sized, cells = design
+    for row, *_ in amplifier.ROWS:
+        assert gate_groups(cells[f"{read.cell}_unit_{row}"]) == sorted([1, 1, sized[row].fingers]), row
+    control = cells[f"{read.cell}_control"]
+    found = sorted(gate_groups(reference.cell)[-1] for reference in control.references if not reference.cell.name.endswith("_well"))
+    expected = [sized["control_n"].fingers] * (read.codes - 1) + [sized["control_p"].fingers] * (read.codes - 1)
+    assert found == sorted(expected + [sized["replica_n"].fingers, sized["replica_p"].fingers])
+    assert len(gates(cells[f"{read.cell}_decap"])) == sized.decap.fingers
+
+
+def test_one_label_per_port_on_metal(design):
+    read, _, cells = design
+    top = cells[read.cell]
+    for port in netlist.ports(read):
+        labels = [label for label in top.labels if label.text == port]
+        assert len(labels) == 1, port
+        metal = next(name for name, pair in pdk.LAYERS.items() if pair == (labels[0].layer, labels[0].texttype))
+        assert metal.endswith("_label") and metal != "li1_label", port
+        for layer in (metal.replace("_label", ""), metal.replace("_label", "_pin")):
+            assert any(gdstk.inside([labels[0].origin], polygon)[0] for polygon in polygons(top, layer, depth=0)), (port, layer)
+
+
+def test_guard_ring_closes_round_every_device(design):
+    read, _, cells = design
+    top = cells[read.cell]
+    ptap = gdstk.boolean(polygons(top, "tap"), polygons(top, "psdm"), "and")
+    assert ptap, "no p+ tap in the layout"
+    (x0, y0), (x1, y1) = max(ptap, key=extent).bounding_box()
+    width = rings.tap_width()
+    frame = gdstk.boolean(gdstk.rectangle((x0, y0), (x1, y1)), gdstk.rectangle((x0 + width, y0 + width), (x1 - width, y1 - width)), "not")
+    assert not gdstk.boolean(frame, ptap, "not"), "the guard ring has a gap"
+    for layer in ("diff", "poly"):
+        for polygon in polygons(top, layer):
+            (a0, b0), (a1, b1) = polygon.bounding_box()
+            assert x0 + width <= a0 and a1 <= x1 - width and y0 + width <= b0 and b1 <= y1 - width, layer
+
+
+def test_bounding_box(design):
+    read, _, cells = design
+    (x0, y0), (x1, y1) = cells[read.cell].bounding_box()
+    assert x1 - x0 <= SIDE_GOAL_UM and y1 - y0 <= SIDE_GOAL_UM
+    assert (x1 - x0) * (y1 - y0) <= read.limits["area"].high * 1e12
+
+
+def test_gate_widths_follow_the_sizing(design):
+    read, sized, cells = design
+    top = cells[read.cell]
+    wells = polygons(top, "nwell")
+    wanted = {"pfet": {(sized["unit_p"].width, sized["unit_p"].length)},
+              "nfet": {(sized["unit_n"].width, sized["unit_n"].length), (sized.decap.width, sized.decap.length)}}
+    for gate in gates(top):
+        (x0, y0), (x1, y1) = gate.bounding_box()
+        kind = "pfet" if any(gdstk.inside([gate.points.mean(axis=0)], well)[0] for well in wells) else "nfet"
+        assert (round(y1 - y0, 3), round(x1 - x0, 3)) in wanted[kind]
+
+
+def test_resistor_bodies(design):
+    read, sized, cells = design
+    for name, resistors in (("rf", [sized["feedback"]]), ("rload", [sized["load_up"], sized["load_down"]])):
+        markers = polygons(cells[f"{read.cell}_{name}"], "poly_res")
+        assert len(markers) == sum(resistor.sections for resistor in resistors) + 2
+        for marker in markers:
+            (x0, y0), (x1, y1) = marker.bounding_box()
+            assert round(x1 - x0, 3) == resistors[0].length and round(y1 - y0, 3) == resistors[0].width
+
+
+def test_common_centroid_order(design):
+    read, _, _ = design
+    assert amplifier.centroid_order(read.slice_units) == [3, 2, 3, 1, 0, 3, 2, 3]
