@@ -26,9 +26,13 @@ class Mos:
         return self.width * self.fingers
 
     def junction(self):
-        """Drain and source area and perimeter of one finger, each diffusion shared with its neighbour."""
+        """Drain and source area and perimeter of one finger, each diffusion shared with its neighbour.
+
+        The perimeter counts the outer edge and both halves of the sides, as Magic extracts it.
+        """
         area = self.width * SOURCE_DRAIN_UM / 2
-        return {"ad": area, "as": area, "pd": SOURCE_DRAIN_UM, "ps": SOURCE_DRAIN_UM}
+        perimeter = self.width + SOURCE_DRAIN_UM
+        return {"ad": area, "as": area, "pd": perimeter, "ps": perimeter}
 
 
 @dataclass(frozen=True)

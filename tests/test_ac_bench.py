@@ -29,7 +29,7 @@ def run(read, folder, standin, gm0=1e-3):
     """The ac testbench on a stand-in, with the parameters that signoff would give at tt."""
     body = netlist.bench("ac", read).split("\n", 1)[1].replace(".end\n", "")
     deck = folder / "ac.sp"
-    deck.write_text(f"* ac testbench on {standin}\n.temp 25\n.param vdd=1.8 cload={read.cload} gm0={gm0}\n"
+    deck.write_text(f"* ac testbench on {standin}\n.option klu\n.temp 25\n.param vdd=1.8 cload={read.cload} gm0={gm0}\n"
                     f".include {CASES / standin}\n{body}\n.end\n")
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset numdgt=10\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120)
