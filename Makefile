@@ -19,11 +19,11 @@ $(VENV)/installed: pyproject.toml
 venv: $(VENV)/installed
 
 # ONE DESIGN
-build-%: $(VENV)/installed
+$(addprefix build-,$(DESIGNS)): build-%: $(VENV)/installed
 	$(BIN)/broadstep netlist specs/$*.toml
 	$(BIN)/broadstep layout specs/$*.toml
 
-signoff-%: build-%
+$(addprefix signoff-,$(DESIGNS)): signoff-%: build-%
 	signoff run signoff/$*.toml
 
 netlist: $(VENV)/installed
