@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it and reported faults that they could show. A second review of the plan added two cases (R1 and R2 below). Each finding keeps its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it and reported faults that they could show. A second review of the plan added two cases (R1 and R2 below), and the first extraction of the layout added one (E1). Each finding keeps its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,8 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - medium
      - No fixed pole. The optimiser must choose the load from the binding gain, noise, step and current rows with their margins, and improve the stretch flatness only with what is left.
      - Not built yet. The rule stands in the pending row of the optimiser.
+   * - E1
+     - In the first sign-off run of the layout (``signoff run signoff/tvws-rf-amp.toml`` at commit 81fe20c), step 1 fell to 4.5 dB at ss_hot and 698 MHz. The off switch between ``in`` and a disabled gate carried 10.7 fF of strap coupling per unit, so ``in`` reached the gates that should sit at ``vb`` and lifted the code 0 gain by about 0.6 dB. The ``out`` wiring added about 150 fF, which took gain_max_698 at ss_hot down to 12.09 dB.
+     - high
+     - The switch to ``vb`` grew from 8 um nfet and 16 um pfet to 16 um and 32 um, and the ``vb`` decoupling capacitor from 2 pF to about 4 pF, so the disabled gates are held harder. The layout keeps the two sides of the switch and the ``out`` track apart.
+     - The step rows and gain_max_698 on the extracted netlist in CI.

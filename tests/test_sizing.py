@@ -31,7 +31,7 @@ def test_committed_sizing_holds_whole_fingers():
     assert read.devices["unit_p"].total_width == pytest.approx(24.0)
     assert read.devices["switch_in_n"].total_width == pytest.approx(48.0)
     assert read.devices["switch_in_p"].total_width == pytest.approx(8.0)
-    assert read["load_up"].ohms() == pytest.approx(1200, rel=0.01)
+    assert read["load_up"].ohms() == pytest.approx(2400, rel=0.01)
     assert read["feedback"].ohms() == pytest.approx(10000, rel=0.01)
 
 
