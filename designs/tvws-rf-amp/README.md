@@ -8,7 +8,7 @@ We started from the hand-budget point of the architecture that met the rows at s
 - The switch to `in` went from 24 um to 48 um of nfet (12 fingers). Its thermal noise was the largest term at ss_hot.
 - The switch to `vb` went to 16 um nfet and 32 um pfet (4 and 8 fingers). A weak switch lets `out`, and `in` through the strap capacitance of the off switch, reach the gates of the disabled units. That lifts the gain at the low codes and squeezed step 1 to 4.5 dB at ss_hot after extraction.
 - The `vb` decoupling capacitor went from 16 fingers of 4 um by 4 um to 64 fingers of 4 um by 2 um (about 4 pF). The shorter gate keeps the channel resistance of the capacitor low at 698 MHz.
-- Rup and Rdn went from 1.2 kOhm to 2.4 kOhm (one res_high_po section a side). At 698 MHz the code 3 gain is set by gm over the total capacitance on `out`, and a smaller load conductance lifts it there. The extracted gain_max_698 at ss_hot was 11.8 dB with 1.2 kOhm. The stretch flatness row pays for this.
+- Rup and Rdn went from 1.2 kOhm to 2.4 kOhm (one res_high_po section a side). At 698 MHz the code 3 gain is set by gm over the total capacitance on `out`, and a smaller load conductance lifts it there. With 1.2 kOhm, gain_max_698 at ss_hot was 11.8 dB after extraction (`signoff run` in a clean clone at commit 1d8de6b). The stretch flatness row pays for this.
 
 Rf is one res_xhigh_po section, 0.69 um wide and 3.17 um long (10.0 kOhm from the kit's model equations at 25 C). Rup and Rdn are each one res_high_po section 0.69 um wide and 3.975 um long (2.4 kOhm). The replica has one nfet and two pfet fingers, the same n:p ratio as a unit.
 
