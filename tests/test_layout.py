@@ -4,7 +4,7 @@ import gdstk
 import pytest
 
 from broadstep import netlist, pdk, sizing, spec
-from broadstep.layout import amplifier, rings
+from broadstep.layout import amplifier, devices, rings
 
 ROOT = Path(__file__).resolve().parent.parent
 SIDE_GOAL_UM = 60.0
@@ -108,3 +108,52 @@ def test_resistor_bodies(design):
 def test_common_centroid_order(design):
     read, _, _ = design
     assert amplifier.centroid_order(read.slice_units) == [3, 2, 3, 1, 0, 3, 2, 3]
+
+
+def test_one_slice_placed_in_a_row(design):
+    read, _, cells = design
+    placed = [reference for reference in cells[read.cell].references if reference.cell.name == f"{read.cell}_unit"]
+    assert len(placed) == sum(read.slice_units)
+    assert len({round(reference.origin[1], 3) for reference in placed}) == 1
+
+
+def strap_spans(cell, layer, width, pitch):
+    """y spans over the diffusion of the vertical strips of a layer, by diffusion index."""
+    spans = {}
+    for polygon in polygons(cell, layer):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        column = round((x0 + x1) / 2 / pitch)
+        if x1 - x0 < 0.3 < y1 - y0 and abs((x0 + x1) / 2 - column * pitch) < 1e-6:
+            spans.setdefault(column, []).append((max(y0, 0), min(y1, width)))
+    return spans
+
+
+def test_split_straps_never_run_side_by_side(design):
+    read, sized, cells = design
+    for row, *_, shares in amplifier.ROWS:
+        if sum(shares) > 1:
+            continue
+        part = sized[row]
+        pitch = devices.MosFrame(part.width, part.length).pitch
+        last = part.fingers + 1
+        for layer, first in (("met1", 1), ("li1", 2)):
+            spans = strap_spans(cells[f"{read.cell}_unit_{row}"], layer, part.width, pitch)
+            for column in range(first, last - first + 1):
+                for low, high in spans.get(column, []):
+                    for other_low, other_high in spans.get(column + 1, []):
+                        assert min(high, other_high) <= max(low, other_low) + 1e-6, (row, layer, column)
+
+
+def test_gate_line_keeps_clear_of_in_and_out(design):
+    _, sized, _ = design
+    planner = amplifier.Planner(sized)
+    plan = planner.plan()
+    track = plan.tracks["g"]
+    assert abs(track - plan.tracks["out"]) > 1
+    low, high = amplifier.extent("g")
+    for index, (row, *_) in enumerate(amplifier.ROWS):
+        if low < index + 0.5 < high:
+            nets = planner.nets(index, plan.ups[row])
+            column = track - plan.offsets[row]
+            if 0 <= column < len(nets):
+                assert nets[column] not in ("in", "out"), row

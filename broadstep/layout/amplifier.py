@@ -1,28 +1,44 @@
 import math
 from dataclasses import dataclass
-from itertools import product
+from itertools import permutations, product
 from pathlib import Path
 
 import gdstk
 
 from .. import netlist
 from . import devices, resistors, rings
-from .devices import MosFrame, kind_of
+from .devices import MosFrame, kind_of, strip_nets
 from .geometry import Block, Box, LayoutError, label, rule, snap, via1, via_stack
 
 # SLICE ROWS
-# bottom to top: device, net a, net b, gate net, and the net that rises where the floorplan fixes it.
-# The first row drops vss onto the guard ring and the last raises vdd into the n-well ring.
+# Bottom to top: device, bottom net, top net, gate net, turned over so that the gate bar lies below, and the
+# shares of the finger that the falling and the rising strips contact. The inverter sits in the middle so that
+# out stays short, and in only reaches the outer rows, where g meets it in the switches alone. Half-finger straps
+# add diffusion resistance that the extraction does not see; letting them overlap costs about 1.8 fF of in to g
+# per um, so they meet end to end.
 ROWS = (
-    ("unit_n", "vss", "out", "g", "b"),
-    ("switch_in_n", "in", "g", "en", None),
-    ("switch_vb_n", "vb", "g", "enb", None),
-    ("switch_vb_p", "vb", "g", "en", None),
-    ("switch_in_p", "in", "g", "enb", None),
-    ("unit_p", "vdd", "out", "g", "a"),
+    ("switch_in_n", "in", "g", "en", False, (0.5, 0.5)),
+    ("switch_vb_n", "g", "vb", "enb", False, (0.5, 0.5)),
+    ("unit_n", "vss", "out", "g", True, (0.5, 1.0)),
+    ("unit_p", "out", "vdd", "g", False, (0.5, 1.0)),
+    ("switch_vb_p", "vb", "g", "en", False, (0.5, 0.5)),
+    ("switch_in_p", "g", "in", "enb", False, (0.5, 0.5)),
 )
-LINES = ("g", "en", "enb", "out", "in", "vb")
-SHARED = ("in", "out", "vb")  # channel buses under the control buses, bottom up
+# between consecutive rows: one rail for both, a p+ tap bar, the n-well ring's south side, an n+ tap bar
+SEAMS = ("shared", "ptap", "well", "ntap", "shared")
+TAP_NETS = {"ptap": "vss", "ntap": "vdd", "well": None}
+LINES = ("g", "en", "enb", "out")  # met2 lines of the slice; out only bridges the well seam
+CHANNEL_LINES = ("en", "enb")  # run on up to the control buses
+JOINED = ("in", "vb")  # rails drawn on through every slice and tied together in the gaps between slices
+SHIELDED = {"g": {"in", "out"}, "en": {"out"}, "enb": {"out"}, "out": {"g"}}  # nets a line keeps off and away from
+
+# plan costs
+BAR_COST = {"g": 10, "en": 1, "enb": 1}  # per track of gate bar beyond the device; g's bar is in the signal path
+NEAR_COST = 4
+EDGE_COST = 30  # per length of a line shielded from in that faces the gaps between slices with no line between
+END_COST = 2
+OUT_WIDTH = 0.6  # um, met4 out bus
+
 DECAP_ROWS = (1, 2, 4, 8)  # tried in turn until the capacitor fits beside the control block
 SEARCH_STEP = 0.04  # um, when sliding a line or a block along the channel
 STACK_PITCH = 3.0  # um between supply stacks on a rail
@@ -42,6 +58,10 @@ def bus_height():
     return snap(rule("via.size") + 2 * rule("met1.enclose_via"))
 
 
+def supply_width():
+    return snap(rule("via2.size") + 2 * rule("met3.enclose_via2"))
+
+
 def vertical(block, x, y0, y1):
     half = line_width() / 2
     return block.rect("met2", Box(x - half, min(y0, y1) - line_end(), x + half, max(y0, y1) + line_end()))
@@ -49,7 +69,8 @@ def vertical(block, x, y0, y1):
 
 def rising(device, up):
     """Diffusion indices whose strips rise in devices.mosfet."""
-    return {index for index in range(1, device.fingers + 2) if ("a" if (index - 1) % 2 == 0 else "b") == up}
+    nets = strip_nets(device.fingers)
+    return {index for index in range(1, device.fingers + 2) if nets[index] == up}
 
 
 def clearance(frame):
@@ -65,6 +86,31 @@ def gap_tracks(frame):
 
 # SLICE PLAN
 
+def up_net(row):
+    _, bottom, top, _, turned, _ = row
+    return bottom if turned else top
+
+
+def connections(net):
+    """(row index, place) wherever a line of net meets a row: 'pad' on the gate bar, or the 'bottom' or 'top' rail."""
+    found = []
+    for index, (_, bottom, top, gate, _, _) in enumerate(ROWS):
+        found += [(index, place) for place, name in (("pad", gate), ("bottom", bottom), ("top", top)) if name == net]
+    return found
+
+
+def level(index, place):
+    """Height order within the slice: row index plus 0 at the bottom rail, 1 at the top rail."""
+    if place == "pad":
+        return index + (0.2 if ROWS[index][4] else 0.8)
+    return index + (0.0 if place == "bottom" else 1.0)
+
+
+def extent(net):
+    levels = [level(*spot) for spot in connections(net)]
+    return min(levels), len(ROWS) if net in CHANNEL_LINES else max(levels)
+
+
 @dataclass(frozen=True)
 class SlicePlan:
     pitch: float
@@ -73,87 +119,179 @@ class SlicePlan:
     reach: dict
     ups: dict
     tracks: dict
+    pads: dict  # row: diffusion indices of its gate pads
+    rails: dict  # row: {"top": span, "bottom": span} in the device's own diffusion indices
+
+
+class Planner:
+    """Offsets, rising nets and line tracks of the unit slice, chosen together at the least cost.
+
+    A line that runs over a row keeps off the strips and rails of the nets it is shielded from, and pays for
+    running beside them. Gate pads sit over falling strips or beyond the device, where the gate bar grows.
+    """
+
+    def __init__(self, sizing):
+        self.names = [row[0] for row in ROWS]
+        self.parts = {name: sizing[name] for name in self.names}
+        frames = {name: MosFrame(part.width, part.length) for name, part in self.parts.items()}
+        pitches = {frame.pitch for frame in frames.values()}
+        if len(pitches) != 1:
+            raise LayoutError("the slice's transistors must share one gate pitch")
+        self.pitch = pitches.pop()
+        if line_width() + rule("met2.space") > self.pitch + 1e-9:
+            raise LayoutError(f"met2 lines do not fit on a {self.pitch} um track pitch")
+        self.gates = {name: part.fingers + 2 for name, part in self.parts.items()}
+        margin = math.ceil((rings.tap_width() + rule("nwell.enclose_ntap") + rule("nwell.space_ptap")) / self.pitch - 1e-9)
+        pfets = [name for name in self.names if kind_of(self.parts[name]) == "pfet"]
+        nfets = [name for name in self.names if name not in pfets]
+        self.span = max(max(self.gates[name] for name in nfets), max(self.gates[name] for name in pfets) + 2 * margin)
+        self.reach = {name: (margin, self.span - margin) if name in pfets else (0, self.span) for name in self.names}
+        self.choices = {name: [(offset, up) for offset in range(self.reach[name][0], self.reach[name][1] - self.gates[name] + 1)
+                               for up in "ab"] for name in self.names}
+        self.extents = {line: extent(line) for line in LINES}
+        self.spots = {line: connections(line) for line in LINES}
+        self.touching = [[line for line in LINES if self.extents[line][0] <= index + 1 and self.extents[line][1] >= index]
+                         for index in range(len(ROWS))]
+        self.known = {}
+
+    def nets(self, index, up):
+        """Net of every diffusion of a row, outer sides included."""
+        if (index, up) not in self.known:
+            row = ROWS[index]
+            rises = up_net(row)
+            falls = row[1] if rises == row[2] else row[2]
+            self.known[index, up] = [rises if letter == up else falls for letter in strip_nets(self.parts[row[0]].fingers)]
+        return self.known[index, up]
+
+    def rail_span(self, index, side, offset, nets, tracks):
+        """First and last track of a row's rail: its strips and the lines that land on it."""
+        name, bottom, top = ROWS[index][:3]
+        net = bottom if side == "bottom" else top
+        if net in JOINED:
+            return self.reach[name]
+        found = [offset + column for column in range(1, self.gates[name]) if nets[column] == net]
+        found += [track for line, track in tracks.items() if (index, side) in self.spots[line]]
+        return min(found), max(found)
+
+    def cost(self, index, choice, tracks):
+        name, bottom, top, _, _, shares = ROWS[index]
+        offset, up = choice
+        count = self.gates[name]
+        low, high = self.reach[name]
+        nets = self.nets(index, up)
+        rises = up_net(ROWS[index])
+        total = 0
+        if shares[1] < 1:
+            total += END_COST * sum(nets[column] == rises for column in (1, count - 1))
+        for line, track in tracks.items():
+            below, above = self.extents[line]
+            column = track - offset
+            places = [place for spot, place in self.spots[line] if spot == index]
+            for place in places:
+                if not low <= track <= high:
+                    return math.inf
+                if place == "pad":
+                    if 1 <= column <= count - 1 and nets[column] == rises:
+                        return math.inf
+                    total += BAR_COST[line] * max(0, 1 - column, column - count + 1)
+            if below < index + 0.5 < above and 0 <= column <= count:
+                if nets[column] in SHIELDED[line]:
+                    return math.inf
+                total += NEAR_COST * sum(nets[near] in SHIELDED[line] for near in (column - 1, column + 1) if 0 <= near <= count)
+            for side, net in (("bottom", bottom), ("top", top)):
+                if net not in SHIELDED[line] or side in places or not below <= level(index, side) <= above:
+                    continue
+                first, last = self.rail_span(index, side, offset, nets, tracks)
+                if first <= track <= last:
+                    return math.inf
+                if track in (first - 1, last + 1):
+                    total += NEAR_COST
+        return total
+
+    def best_row(self, index, tracks, memo):
+        key = (index, tuple(tracks[line] for line in self.touching[index]))
+        if key not in memo:
+            own = {line: tracks[line] for line in self.touching[index]}
+            memo[key] = min((self.cost(index, choice, own), choice) for choice in self.choices[self.names[index]])
+        return memo[key]
+
+    def clash(self, tracks):
+        for first, second in permutations(LINES, 2):
+            if abs(tracks[first] - tracks[second]) == 1 and second in SHIELDED[first]:
+                if max(self.extents[first][0], self.extents[second][0]) <= min(self.extents[first][1], self.extents[second][1]):
+                    return True
+        return False
+
+    def exposed(self, tracks):
+        """How much of a line shielded from a joined net sees the gaps between slices with no line in between, in
+        line lengths summed over both sides."""
+        total = 0
+        for line in LINES:
+            if not SHIELDED[line] & set(JOINED):
+                continue
+            low, high = self.extents[line]
+            for side in (-1, 1):
+                covered, reached = 0, low
+                for start, stop in sorted(self.extents[other] for other in LINES
+                                          if other != line and (tracks[other] - tracks[line]) * side > 0):
+                    start, stop = max(start, reached), min(stop, high)
+                    if stop > start:
+                        covered += stop - start
+                        reached = stop
+                total += 1 - covered / (high - low)
+        return total
+
+    def plan(self):
+        # the slice's edge tracks stay free for the lines in the gaps between slices
+        candidates = [[track for track in range(1, self.span)
+                       if all(self.reach[self.names[index]][0] <= track <= self.reach[self.names[index]][1] for index, _ in self.spots[line])]
+                      for line in LINES]
+        best, memo = None, {}
+        for picked in product(*candidates):
+            if len(set(picked)) < len(picked):
+                continue
+            tracks = dict(zip(LINES, picked))
+            if self.clash(tracks):
+                continue
+            total, chosen = EDGE_COST * self.exposed(tracks), {}
+            for index in range(len(ROWS)):
+                cost, choice = self.best_row(index, tracks, memo)
+                total += cost
+                if best is not None and total >= best[0]:
+                    break
+                chosen[self.names[index]] = choice
+            else:
+                if total < math.inf:
+                    best = (total, tracks, chosen)
+        if best is None:
+            raise LayoutError("no track plan connects the unit slice")
+        return self.finish(best[1], best[2])
+
+    def finish(self, tracks, chosen):
+        offsets = {name: chosen[name][0] for name in self.names}
+        ups = {name: chosen[name][1] for name in self.names}
+        pads, rails = {}, {}
+        for index, row in enumerate(ROWS):
+            name, turned = row[0], row[4]
+            offset = offsets[name]
+            nets = self.nets(index, ups[name])
+            pads[name] = tuple(sorted(tracks[line] - offset for line in LINES if (index, "pad") in self.spots[line]))
+            spans = {side: tuple(track - offset for track in self.rail_span(index, side, offset, nets, tracks)) for side in ("bottom", "top")}
+            rails[name] = {"top": spans["bottom" if turned else "top"], "bottom": spans["top" if turned else "bottom"]}
+        return SlicePlan(self.pitch, self.span, offsets, self.reach, ups, tracks, pads, rails)
 
 
 def plan_slice(sizing):
-    """Device offsets, rising nets and line tracks of the unit slice.
-
-    Every device has a row to itself with rails over the whole slice, so a line may land on a rail at any
-    track; a gate pad needs a track clear of rising strips. The pfets keep a margin at each side for the
-    n-well ring of the end slices.
-    """
-    names = [row[0] for row in ROWS]
-    parts = {name: sizing[name] for name in names}
-    frames = {name: MosFrame(part.width, part.length) for name, part in parts.items()}
-    pitches = {frame.pitch for frame in frames.values()}
-    if len(pitches) != 1:
-        raise LayoutError("the slice's transistors must share one gate pitch")
-    pitch = pitches.pop()
-    if line_width() + rule("met2.space") > pitch + 1e-9:
-        raise LayoutError(f"met2 lines do not fit on a {pitch} um track pitch")
-    gates = {name: part.fingers + 2 for name, part in parts.items()}
-    margin = math.ceil((rings.tap_width() + rule("nwell.enclose_ntap") + rule("nwell.space_ptap")) / pitch - 1e-9)
-    pfets = [name for name in names if kind_of(parts[name]) == "pfet"]
-    nfets = [name for name in names if name not in pfets]
-    span = max(max(gates[name] for name in nfets), max(gates[name] for name in pfets) + 2 * margin)
-    offsets, reach = {}, {}
-    for name in nfets:
-        offsets[name], reach[name] = 0, (0, span)
-    for name in pfets:
-        offsets[name] = margin + (span - 2 * margin - gates[name]) // 2
-        reach[name] = (margin, span - margin)
-
-    def cost(net, track):
-        """Gate bar drawn beyond the ends of the devices that this line drives."""
-        return sum(max(0, offsets[name] - track, track - offsets[name] - gates[name])
-                   for name, _, _, gate, _ in ROWS if gate == net)
-
-    best = None
-    for ups in product(*[("a", "b") if fixed is None else (fixed,) for *_, fixed in ROWS]):
-        up = dict(zip(names, ups))
-        allowed = {}
-        for net in LINES:
-            tracks = set(range(span + 1))
-            for name, a, b, gate, _ in ROWS:
-                if net in (a, b, gate):
-                    tracks &= set(range(reach[name][0], reach[name][1] + 1))
-                if net == gate:
-                    tracks -= {offsets[name] + index for index in rising(parts[name], up[name])}
-            allowed[net] = tracks
-        chosen = assign(allowed, cost)
-        if chosen:
-            total = sum(cost(net, track) for net, track in chosen.items())
-            if best is None or total < best[0]:
-                best = (total, up, chosen)
-    if best is None:
-        raise LayoutError("no track plan connects the unit slice")
-    return SlicePlan(pitch, span, offsets, reach, best[1], best[2])
-
-
-def assign(allowed, cost):
-    order = sorted(allowed, key=lambda net: (len(allowed[net]), LINES.index(net)))
-    chosen = {}
-
-    def walk(index):
-        if index == len(order):
-            return True
-        net = order[index]
-        for track in sorted(allowed[net] - set(chosen.values()), key=lambda track: (cost(net, track), track)):
-            chosen[net] = track
-            if walk(index + 1):
-                return True
-            del chosen[net]
-        return False
-
-    return dict(chosen) if walk(0) else None
+    return Planner(sizing).plan()
 
 
 # ROW STACKING
 
-def row_pitch(lower, upper):
-    """From the diffusion bottom of one row to that of the row above."""
+def row_pitch(lower, upper, shared=False):
+    """From the diffusion bottom of one row to that of the row above; shared rows merge the rails between them."""
     licon = rule("licon.size")
-    return snap(max(lower.top_rail[1] + rule("met1.space") - upper.bottom_rail[0],
+    rails = -math.inf if shared else lower.top_rail[1] + rule("met1.space") - upper.bottom_rail[0]
+    return snap(max(rails,
                     lower.npc_top + rule("npc.space") - upper.npc_bottom,
                     lower.poly_top + rule("poly.space") - upper.poly_bottom,
                     lower.bar_licon + licon + rule("li.space") - upper.dummy_licon,
@@ -186,36 +324,98 @@ def tap_above(frame, joined):
                     frame.top_rail[0] if joined else frame.top_rail[1] + rule("met1.space")))
 
 
+def side_above(frame, turned, joined):
+    """tap_above for a row as placed, turned over or not, from the bottom of its diffusion."""
+    return tap_above(frame, joined) if not turned else snap(frame.width - tap_below(frame, joined))
+
+
+def side_below(frame, turned, joined):
+    return tap_below(frame, joined) if not turned else snap(frame.width - tap_above(frame, joined))
+
+
+def stack_rows(sizing):
+    """Diffusion bottom of every row and the y span of every tap strip between and around them, from the guard
+    ring's south side at y = 0 up to the n-well ring's north side."""
+    tap = rings.tap_width()
+    frames = {row[0]: MosFrame(sizing[row[0]].width, sizing[row[0]].length) for row in ROWS}
+    first, last = ROWS[0], ROWS[-1]
+    rows_y = {first[0]: snap(tap - side_below(frames[first[0]], first[4], first[1] == "vss"))}
+    taps = {"south": (0.0, tap)}
+    for lower, upper, seam in zip(ROWS, ROWS[1:], SEAMS):
+        below, above = frames[lower[0]], frames[upper[0]]
+        y = rows_y[lower[0]]
+        if seam == "shared":
+            if lower[4] or upper[4]:
+                raise LayoutError("rows that share a rail must both stand upright")
+            rows_y[upper[0]] = snap(y + row_pitch(below, above, shared=True))
+            continue
+        net = TAP_NETS[seam]
+        start = y + side_above(below, lower[4], lower[2] == net)
+        if seam == "well":
+            start = max(start, y + below.width + rule("nwell.space_ndiff") + rule("nwell.enclose_ntap"))
+        taps[seam] = (snap(start), snap(start + tap))
+        rows_y[upper[0]] = snap(start + tap - side_below(above, upper[4], upper[1] == net))
+    start = snap(rows_y[last[0]] + side_above(frames[last[0]], last[4], last[2] == "vdd"))
+    taps["north"] = (start, snap(start + tap))
+    return rows_y, taps
+
+
 # UNIT SLICE
 
-def draw_slice(name, sizing, plan, rows_y, buses):
-    """The six devices and their six lines; lines of the shared nets end on their channel bus."""
+def rail_of(placement, plan, row, net):
+    """World box of the rail of net in a placed row."""
+    up = plan.ups[row[0]]
+    letter = up if net == up_net(row) else ("b" if up == "a" else "a")
+    return placement.port(letter).box
+
+
+def draw_slice(name, sizing, plan, rows_y, taps):
+    """The devices, the rails that two rows share, the lines, and out's stack up to met4 over the well seam."""
     block = Block(name)
     placed = {}
-    for row, a, b, gate, _ in ROWS:
-        offset = plan.offsets[row]
-        low, high = plan.reach[row]
-        device = devices.mosfet(sizing[row], plan.ups[row], pads=(plan.tracks[gate] - offset,),
-                                reach=(low - offset, high - offset), name=f"{name}_{row}")
-        placed[row] = block.place(device, offset * plan.pitch, rows_y[row])
-    bottom = placed[ROWS[0][0]].port("a").box.cy
-    top = placed[ROWS[-1][0]].port("a").box.cy
-    ends = {}
-    for net in LINES:
-        x = snap(plan.tracks[net] * plan.pitch)
+    for row in ROWS:
+        device_name, turned, shares = row[0], row[4], row[5]
+        part = sizing[device_name]
+        device = devices.mosfet(part, plan.ups[device_name], pads=plan.pads[device_name], rails=plan.rails[device_name],
+                                shares=shares, name=f"{name}_{device_name}")
+        y = rows_y[device_name] + part.width if turned else rows_y[device_name]
+        placed[device_name] = block.place(device, plan.offsets[device_name] * plan.pitch, y, flip=turned)
+
+    def rail(index, side):
+        row = ROWS[index]
+        return rail_of(placed[row[0]], plan, row, row[1] if side == "bottom" else row[2])
+
+    # one rail where two rows share a net
+    merged = {}
+    for index, seam in enumerate(SEAMS):
+        if seam == "shared":
+            low, high = rail(index, "top"), rail(index + 1, "bottom")
+            block.rect("met1", Box(min(low.x0, high.x0), low.y1, max(low.x1, high.x1), high.y0))
+            merged[index + 1, "bottom"] = (index, "top")
+
+    lines = {}
+    for line in LINES:
+        x = snap(plan.tracks[line] * plan.pitch)
+        spots = connections(line)
         points = []
-        for row, a, b, gate, _ in ROWS:
-            if net in (a, b):
-                points.append(placed[row].port("a" if net == a else "b").box.cy)
-            if net == gate:
-                points.append(placed[row].port(f"gate@{plan.tracks[net] - plan.offsets[row]}").box.cy)
-        if net in buses:
-            points.append(buses[net])
+        for index, place in spots:
+            if place == "pad":
+                row = ROWS[index][0]
+                points.append(placed[row].port(f"gate@{plan.tracks[line] - plan.offsets[row]}").box.cy)
+            elif merged.get((index, place)) not in spots:
+                points.append(rail(index, place).cy)
         for y in points:
             via1(block, x, y)
-        ends[net] = (x, min(points + [bottom]), max(points + [top]))
-        vertical(block, x, ends[net][1], ends[net][2])
-    block.facts.update(lines=ends, rows=placed)
+        high = rail(len(ROWS) - 1, "top").cy if line in CHANNEL_LINES else max(points)
+        vertical(block, x, min(points), high)
+        lines[line] = (x, min(points), high)
+
+    # out up to its met4 bus
+    x = lines["out"][0]
+    seam = snap(sum(taps["well"]) / 2)
+    via_stack(block, "met2", "met4", x, seam, along={"met2": "y", "met3": "y", "met4": "x"})
+    rails = {(index, side): rail(index, side) for index in range(len(ROWS)) for side in ("bottom", "top")}
+    block.facts.update(lines=lines, rows=placed, rails=rails, out=(x, seam))
     return block
 
 
@@ -397,7 +597,8 @@ def place_decap(top, sizing, cell, left, right, base, buses, channel):
 
 
 def resistor_group(sizing, cell):
-    """Rf lying under the load sections. East heads all on out, dummies too; west heads on in, vdd and vss."""
+    """Rf lying under the load sections. The west heads of the sections are on out, on a bar of their own; the east
+    heads are on in, vdd and vss, and the dummies are on vss, so that out sees no dummy and in sits far from out."""
     feedback, up, down = sizing["feedback"], sizing["load_up"], sizing["load_down"]
     if (up.kind, up.width, up.length) != (down.kind, down.width, down.length):
         raise LayoutError("the up and down load sections must be one resistor to share an array")
@@ -408,93 +609,81 @@ def resistor_group(sizing, cell):
     low_at = group.place(lower, -low_box.x0, -low_box.y0)
     high_at = group.place(upper, -high_box.x0, snap(low_at.box(low_box).y1 + rule("resistor.implant_space") - high_box.y0))
     metal = snap(rule("via.size") + 2 * rule("met1.enclose_via_end"))
-    space = rule("met1.space")
 
-    # east heads on a bar in each array, the two bars joined across the gap
-    bars = []
-    for placement, block in ((low_at, lower), (high_at, upper)):
-        east = [placement.port(f"top{index}").box for index in range(block.facts["stripes"])]
-        bars.append(group.rect("met1", Box(east[0].x1 - metal, min(box.y0 for box in east), east[0].x1, max(box.y1 for box in east))))
-    middle = snap((bars[0].y1 + bars[1].y0) / 2)
-    group.rect("met1", Box(min(bar.x0 for bar in bars), middle - metal / 2, max(bar.x1 for bar in bars), middle + metal / 2))
-    for bar in bars:
-        group.rect("met1", Box(bar.x0, min(bar.y1, middle), bar.x1, max(bar.y0, middle)))
-    bar = bars[0]
+    def heads(placement, side, first, count):
+        return [placement.port(f"{side}{index}").box for index in range(first, first + count)]
 
-    # dummies: west head over to the east head on met2
+    # out: west heads of the sections onto a bar beyond them
+    outs = heads(low_at, "bottom", 1, feedback.sections) + heads(high_at, "bottom", 1, up.sections + down.sections)
+    edge = snap(min(box.x0 for box in outs) - rule("met1.space"))
+    bar = group.rect("met1", Box(edge - metal, min(box.y0 for box in outs), edge, max(box.y1 for box in outs)))
+    for box in outs:
+        group.rect("met1", Box(edge - metal, box.y0, box.x0, box.y1))
+
+    # dummies: west head over to the east head along the stripe
+    ties = []
     for placement, block in ((low_at, lower), (high_at, upper)):
         for index in block.facts["dummies"]:
-            west, head = placement.port(f"bottom{index}").box, placement.port(f"top{index}").box
-            via1(group, west.cx, west.cy)
-            via1(group, head.cx, head.cy)
-            group.rect("met2", Box(west.cx, west.cy - line_width() / 2, head.cx, west.cy + line_width() / 2))
+            west, east = placement.port(f"bottom{index}").box, placement.port(f"top{index}").box
+            group.rect("met1", Box(west.x0, west.cy - metal / 2, east.x1, west.cy + metal / 2))
+            ties.append(east)
 
-    # west heads of each net on a bar; the vss bar runs on past the dummy to the guard ring
-    def heads(placement, first, count):
-        return [placement.port(f"bottom{first + index}").box for index in range(count)]
+    # vdd: east heads of the pull-up sections on a met2 bar
+    pulls_up = heads(high_at, "top", 1, up.sections)
+    x = snap(pulls_up[0].x1 - line_width())
+    for box in pulls_up:
+        via1(group, x, box.cy)
+    supply = vertical(group, x, pulls_up[0].cy, pulls_up[-1].cy)
+    ties += heads(high_at, "top", 1 + up.sections, down.sections)
 
-    def west_bar(boxes, x0):
-        return group.rect("met1", Box(x0, min(box.y0 for box in boxes), x0 + metal, max(box.y1 for box in boxes)))
-
-    ins = heads(low_at, 1, feedback.sections)
-    pulls_up = heads(high_at, 1, up.sections)
-    pulls_down = heads(high_at, 1 + up.sections, down.sections)
-    edge = min(box.x0 for box in ins + pulls_up + pulls_down)
-    feed = west_bar(ins, edge)
-    supply = west_bar(pulls_up, edge)
-    ground = west_bar(pulls_down, snap(edge - space - metal))
-    for box in pulls_down:
-        group.rect("met1", Box(ground.x0, box.y0, box.x0 + metal, box.y1))
-
-    return group, {"feed": feed, "bar": bar, "ground": ground, "supply": supply}
+    feeds = heads(low_at, "top", 1, feedback.sections)
+    feed = group.rect("met1", Box(feeds[0].x1 - metal, feeds[0].y0, feeds[0].x1, feeds[-1].y1)).hull(feeds[0])
+    return group, {"out": bar, "in": feed, "vdd": supply, "vss": ties}
 
 
-def place_resistors(top, group, parts, left, right, base, buses, channel):
-    """The resistor group right of left, slid until its in and out lines find room in the channel."""
-    box = group.bbox()
-    feed, bar, metal = parts["feed"], parts["bar"], parts["bar"].width
-    x = snap(left.x1 + rule("poly.resistor_space") - box.x0)
-    y = snap(base - box.y0)
-    in_x, out_x = snap(feed.cx), snap(bar.cx)
-    while not (channel.free(x + in_x, buses["in"], y + feed.y0) and channel.free(x + out_x, buses["out"], y + bar.y0)):
-        x = snap(x + SEARCH_STEP)
-        if x + box.x1 > right - rule("poly.resistor_space"):
-            raise LayoutError("no room in the channel for the resistors")
-    at = top.place(group, x, y)
-    for spot, start, net in ((in_x, feed.y0 + metal / 2, "in"), (out_x, bar.y0 + metal / 2, "out")):
-        via1(top, x + spot, y + start)
-        drop(top, channel, x + spot, y + start, buses[net])
-    return {"box": at.box(box), "ground": at.box(parts["ground"]), "supply": at.box(parts["supply"])}
-
-
-def supplies(top, well_ring, guard, control_at, supply, channel):
-    """vdd and vss rails on met3 over the well ring's north side and the guard ring's south side, with stacks
-    wherever the met2 lines leave room, and vdd branches up to the control block and the pull-up sections."""
-    width = snap(rule("via2.size") + 2 * rule("met3.enclose_via2"))
+def supplies(top, well_ring, guard, control_at, loads, channel):
+    """vdd and vss on met3: a rail over the n-well ring's north side and the guard ring's south side, a strap over
+    each tap bar that feeds the inverter's sources, both tied along the rings' sides, and vdd branches up to the
+    control block and the pull-up sections. Stacks go wherever the met2 lines leave room."""
+    width = supply_width()
     rails = {}
-    for net, ring in (("vdd", well_ring.port("north").box), ("vss", guard.port("south").box)):
-        rail = top.rect("met3", Box(ring.x0, ring.cy - width, ring.x1, ring.cy + width))
-        x, stacks = ring.x0 + STACK_PITCH / 2, 0
+    for net, ring, tie in (("vdd", well_ring, "north"), ("vss", guard, "south"), ("vdd", well_ring, "bar0"), ("vss", guard, "bar0")):
+        box = ring.port(tie).box
+        rail = top.rect("met3", Box(box.x0, box.cy - width, box.x1, box.cy + width))
+        x, stacks = box.x0 + STACK_PITCH / 2, 0
         while True:
-            x = channel.slide(x, ring.x1 - STACK_PITCH / 2, ring.cy, ring.cy, pad=True)
+            x = channel.slide(x, box.x1 - STACK_PITCH / 2, box.cy, box.cy, pad=True)
             if x is None:
                 break
-            via_stack(top, "met1", "met3", x, ring.cy, along={"met1": "x", "met2": "y", "met3": "x"})
-            channel.add(x, ring.cy, ring.cy, pad=True)
+            via_stack(top, "met1", "met3", x, box.cy, along={"met1": "x", "met2": "y", "met3": "x"})
+            channel.add(x, box.cy, box.cy, pad=True)
             stacks += 1
             x += STACK_PITCH
         if not stacks:
-            raise LayoutError(f"no stack reaches the {net} rail")
-        label(top, "met3", net, Box(rail.cx - LABEL_LENGTH / 2, rail.y0, rail.cx + LABEL_LENGTH / 2, rail.y1))
-        rails[net] = rail
+            raise LayoutError(f"no stack reaches the {net} {tie} rail")
+        if tie != "bar0":
+            label(top, "met3", net, Box(rail.cx - LABEL_LENGTH / 2, rail.y0, rail.cx + LABEL_LENGTH / 2, rail.y1))
+            rails[net] = rail
+            continue
+        low, high = min(rail.y0, rails[net].y0), max(rail.y1, rails[net].y1)
+        west, east = ring.port("west").box, ring.port("east").box
+        top.rect("met3", Box(west.x0, low, west.x0 + 2 * width, high))
+        top.rect("met3", Box(east.x1 - 2 * width, low, east.x1, high))
+
+    def branch(x, y):
+        rail = rails["vdd"]
+        top.rect("met3", Box(min(rail.x0, x - width / 2), rail.y0, max(rail.x1, x + width / 2), rail.y1))
+        top.rect("met3", Box(x - width / 2, rail.y0, x + width / 2, y))
 
     ring = control_at.box(control_at.block.facts["ring"].port("south").box)
     x = channel.slide(ring.x0 + line_width(), ring.x1 - line_width(), ring.cy, ring.cy, pad=True)
     if x is None:
         raise LayoutError("no room for a vdd stack on the control block's n-well ring")
-    for x, y, along in ((x, ring.cy, "x"), (supply.cx, supply.cy, "y")):
-        via_stack(top, "met1", "met3", x, y, along={"met1": along, "met2": "y", "met3": "y"})
-        top.rect("met3", Box(x - width / 2, rails["vdd"].y0, x + width / 2, y))
+    via_stack(top, "met1", "met3", x, ring.cy, along={"met1": "x", "met2": "y", "met3": "y"})
+    branch(x, ring.cy)
+    supply = loads["vdd"]
+    via_stack(top, "met2", "met3", supply.cx, supply.y0 + line_end(), along="y")
+    branch(supply.cx, supply.y0 + line_end())
 
 
 # AMPLIFIER
@@ -503,45 +692,49 @@ def build(spec, sizing):
     cell = spec.cell
     plan = plan_slice(sizing)
     pitch = plan.pitch
-    frames = {row: MosFrame(sizing[row].width, sizing[row].length) for row, *_ in ROWS}
-    pfets = [row for row, *_ in ROWS if kind_of(sizing[row]) == "pfet"]
-    nfets = [row for row, *_ in ROWS if row not in pfets]
+    frames = {row[0]: MosFrame(sizing[row[0]].width, sizing[row[0]].length) for row in ROWS}
+    pfets = [row[0] for row in ROWS if kind_of(sizing[row[0]]) == "pfet"]
+    nfets = [row[0] for row in ROWS if row[0] not in pfets]
     tap = rings.tap_width()
     bits = range(1, spec.codes)
     controls = [name for bit in bits for name in (f"b{bit}", f"b{bit}n")]
     top = Block(cell)
 
-    # rows, bottom up
-    rows_y = {nfets[0]: 0.0}
-    for lower, upper in zip(nfets, nfets[1:]):
-        rows_y[upper] = snap(rows_y[lower] + row_pitch(frames[lower], frames[upper]))
-    guard_south = snap(tap_below(frames[nfets[0]], joined=True))
-    last = frames[nfets[-1]]
-    bar_y = snap(rows_y[nfets[-1]] + tap_above(last, joined=False))
-    well_y = snap(max(bar_y + tap + rule("nwell.space_ptap"), rows_y[nfets[-1]] + last.width + rule("nwell.space_ndiff")))
-    ring_south = snap(well_y + rule("nwell.enclose_ntap"))
-    rows_y[pfets[0]] = snap(ring_south + tap - tap_below(frames[pfets[0]], joined=False))
-    for lower, upper in zip(pfets, pfets[1:]):
-        rows_y[upper] = snap(rows_y[lower] + row_pitch(frames[lower], frames[upper]))
-    ring_north = snap(rows_y[pfets[-1]] + tap_above(frames[pfets[-1]], joined=True))
-    well_top = snap(ring_north + tap + rule("nwell.enclose_ntap"))
+    # slices in common-centroid order
+    rows_y, taps = stack_rows(sizing)
+    unit = draw_slice(f"{cell}_unit", sizing, plan, rows_y, taps)
+    positions = centroid_order(spec.slice_units)
+    routes = {index: (en, enb) for index, _, en, enb in netlist.slices(spec)}
+    slice_pitch = snap(plan.span * pitch + 2 * max(frames[row].outer for row in nfets) + rule("diff.space"))
+    slices = [top.place(unit, place * slice_pitch, 0) for place in range(len(positions))]
+    gaps = [snap(place * slice_pitch + (plan.span * pitch + slice_pitch) / 2) for place in range(len(positions) - 1)]
+    edge = max(clearance(frames[row]) for row in nfets)
+    inner_x0 = snap(-edge)
+    inner_x1 = snap((len(positions) - 1) * slice_pitch + plan.span * pitch + edge)
+    rails = unit.facts["rails"]
+    channel = Channel()
+
+    # rails that run on through every slice
+    joined = {net: [] for net in JOINED}
+    for index, row in enumerate(ROWS):
+        for side, net in (("bottom", row[1]), ("top", row[2])):
+            if net in JOINED:
+                joined[net].append(top.rect("met1", slices[0].box(rails[index, side]).hull(slices[-1].box(rails[index, side]))))
+
+    # nsdm over each nfet row, across the gaps between slices
+    for row in nfets:
+        device = unit.facts["rows"][row]
+        diffusion = device.box(device.block.facts["diffusion"])
+        top.rect("nsdm", slices[0].box(diffusion).hull(slices[-1].box(diffusion)).grow(rule("implant.enclose_diff")))
 
     # channel buses, bottom up
     bus = bus_height()
-    order = [*SHARED, *controls]
-    first_bus = snap(ring_north + tap + rule("met1.space") + bus / 2)
+    order = ["vb", *controls]
+    first_bus = snap(taps["north"][1] + rule("met1.space") + bus / 2)
     buses = {net: snap(first_bus + index * (bus + rule("met1.space"))) for index, net in enumerate(order)}
 
-    # slices in common-centroid order
-    slice_pitch = snap(plan.span * pitch + 2 * frames[nfets[0]].outer + rule("diff.space"))
-    unit = draw_slice(f"{cell}_unit", sizing, plan, rows_y, {net: buses[net] for net in SHARED})
-    positions = centroid_order(spec.slice_units)
-    routes = {index: (en, enb) for index, _, en, enb in netlist.slices(spec)}
-    slices = [top.place(unit, place * slice_pitch, 0) for place in range(len(positions))]
-    edge = clearance(frames[nfets[0]])
-    inner_x0 = snap(-edge)
-    inner_x1 = snap((len(positions) - 1) * slice_pitch + plan.span * pitch + edge)
-    channel = Channel()
+    # slice lines, and the controls down onto them
+    seams = {TAP_NETS[seam]: index + 1 for index, seam in enumerate(SEAMS) if TAP_NETS.get(seam)}
     for placement, index in zip(slices, positions):
         lines = placement.fact("lines")
         for x, low, high in lines.values():
@@ -550,27 +743,36 @@ def build(spec, sizing):
             x, _, high = lines[net]
             if target in buses:
                 drop(top, channel, snap(placement.dx + x), high, buses[target])
-            else:
-                row = pfets[-1] if target == "vdd" else nfets[0]
-                via1(top, snap(placement.dx + x), placement.fact("rows")[row].port("a").box.cy)
-    for net in order:
-        top.rect("met1", Box(inner_x0 + rule("met1.space"), buses[net] - bus / 2, inner_x1 - rule("met1.space"), buses[net] + bus / 2))
+                continue
+            if not extent(net)[0] < seams[target] < extent(net)[1]:
+                raise LayoutError(f"the {net} line passes no {target} tap bar")
+            via1(top, snap(placement.dx + x), snap(sum(taps[SEAMS[seams[target] - 1]]) / 2))
 
-    # nsdm over each nfet row, across the gaps between slices
-    for row in nfets:
-        device = unit.facts["rows"][row]
-        diffusion = device.box(device.block.facts["diffusion"])
-        top.rect("nsdm", slices[0].box(diffusion).hull(slices[-1].box(diffusion)).grow(rule("implant.enclose_diff")))
+    # in and vb tied across in the gaps between slices; the last gap, nearest the resistors, takes out up to them
+    spots = {net: sorted(box.cy for box in boxes) for net, boxes in joined.items()}
+    for number, x in enumerate(gaps[:-1]):
+        net = JOINED[(number + 1) % len(JOINED)]
+        for y in spots[net]:
+            via1(top, x, y)
+        if net == "vb":
+            drop(top, channel, x, spots[net][0], buses["vb"])
+        else:
+            vertical(top, x, spots[net][0], spots[net][-1])
+            channel.add(x, spots[net][0], spots[net][-1])
 
-    # n-well ring of the slices, on the unit pfets' vdd rails
+    # out on met4 over the well seam
+    jumpers = [snap(placement.dx + unit.facts["out"][0]) for placement in slices]
+    seam = unit.facts["out"][1]
+    out_bus = top.rect("met4", Box(min(jumpers), seam - OUT_WIDTH / 2, max(jumpers), seam + OUT_WIDTH / 2))
+
+    # n-well ring of the slices, with the tap bar that feeds the pfet sources. Its south side runs between the two
+    # out rails, so it stays on li1 and leaves out no supply metal alongside.
     p_reach = [track for row in pfets for track in plan.reach[row]]
-    p_edge = clearance(frames[pfets[0]])
-    well_inner = Box(snap(min(p_reach) * pitch - p_edge), snap(ring_south + tap),
-                     snap((len(positions) - 1) * slice_pitch + max(p_reach) * pitch + p_edge), ring_north)
-    well_ring = top.place(rings.tap_ring(f"{cell}_well", well_inner, "ntap"), 0, 0)
-    rail = unit.facts["rows"][pfets[-1]].port("a").box
-    if ring_north > rail.y1:
-        top.rect("met1", Box(well_inner.x0, rail.y1, well_inner.x1, ring_north))
+    p_edge = max(clearance(frames[row]) for row in pfets)
+    well_inner = Box(snap(min(p_reach) * pitch - p_edge), taps["well"][1],
+                     snap((len(positions) - 1) * slice_pitch + max(p_reach) * pitch + p_edge), taps["north"][0])
+    well_ring = top.place(rings.tap_ring(f"{cell}_well", well_inner, "ntap", bars=[taps["ntap"]], bare=("south",)), 0, 0)
+    well_top = snap(taps["north"][1] + rule("nwell.enclose_ntap"))
 
     # second guard ring bar over the channel, so that the top region stays within latch-up reach of a p-tap
     top_bar = snap(buses[order[-1]] + bus / 2 + rule("met1.space"))
@@ -600,40 +802,67 @@ def build(spec, sizing):
         channel.add(x_start + x, base, base + y)
     control_box = control_at.box(control.bbox())
 
-    # capacitor and resistors beside it
+    # capacitor beside the control block, resistors beside it; the guard ring makes room for them if need be
     group, parts = resistor_group(sizing, cell)
-    room = snap(inner_x1 - group.bbox().width - rule("poly.resistor_space"))
-    decap_at, bulks, ties = place_decap(top, sizing, cell, control_box, room, base, buses, channel)
+    box = group.bbox()
+    decap_at, bulks, ties = place_decap(top, sizing, cell, control_box, inner_x1 - box.width, base, buses, channel)
     decap_box = decap_at.box(decap_at.block.bbox())
-    resistor = place_resistors(top, group, parts, decap_box, inner_x1, base, buses, channel)
+    group_at = top.place(group, snap(decap_box.x1 + rule("poly.resistor_space") - box.x0), snap(base - box.y0))
+    group_box = group_at.box(box)
+    poly = group_box.x1 - rule("resistor.implant_enclose")
+    inner_x1 = snap(max(inner_x1, poly + rule("poly.resistor_space"),
+                        poly + rule("resistor.psdm_enclose") + rule("implant.space") + rule("implant.enclose_diff")))
+    for net in order:
+        top.rect("met1", Box(inner_x0 + rule("met1.space"), buses[net] - bus / 2, inner_x1 - rule("met1.space"), buses[net] + bus / 2))
 
     # guard ring round everything
     n_frame = control.facts["n_frames"][0]
     north = snap(max(base + control.facts["n_y"] + tap_above(n_frame, joined=True),
-                     max(control_box.y1, decap_box.y1, resistor["box"].y1) + rule("poly.resistor_space")))
-    guard_inner = Box(inner_x0, guard_south, inner_x1, north)
-    bars = [(bar_y, snap(bar_y + tap)), (top_bar, snap(top_bar + tap))]
-    guard = top.place(rings.tap_ring(f"{cell}_guard", guard_inner, "ptap", bars=bars), 0, 0)
-    rail = unit.facts["rows"][nfets[0]].port("a").box
-    if guard_south < rail.y0:
-        top.rect("met1", Box(inner_x0, guard_south, inner_x1, rail.y0))
+                     max(control_box.y1, decap_box.y1, group_box.y1) + rule("poly.resistor_space")))
+    guard_inner = Box(inner_x0, taps["south"][1], inner_x1, north)
+    guard = top.place(rings.tap_ring(f"{cell}_guard", guard_inner, "ptap", bars=[taps["ptap"], (top_bar, snap(top_bar + tap))]), 0, 0)
     for nfet in control.facts["nfets"]:
-        rail = control_at.box(nfet.port("a").box)
-        if rail.y1 < north:
-            top.rect("met1", Box(rail.x0, rail.y1, rail.x1, north))
+        rail_box = control_at.box(nfet.port("a").box)
+        if rail_box.y1 < north:
+            top.rect("met1", Box(rail_box.x0, rail_box.y1, rail_box.x1, north))
     for x in ties:
         for box in bulks:
             via1(top, x, box.cy)
         via1(top, x, north + tap / 2)
         vertical(top, x, bulks[0].cy, north + tap / 2)
-    ground = resistor["ground"]
-    top.rect("met1", Box(ground.x0, ground.y1, ground.x1, north))
 
-    supplies(top, well_ring, guard, control_at, resistor["supply"], channel)
+    # resistors: vss east to the guard ring, in straight up from its rail
+    east = guard.port("east").box
+    for head in parts["vss"]:
+        box = group_at.box(head)
+        top.rect("met1", Box(box.x1, box.y0, east.cx, box.y1))
+    feed = group_at.box(parts["in"])
+    in_rail = max(joined["in"], key=lambda box: box.cy)
+    x = channel.slide(snap(feed.x0 + line_width()), snap(feed.x1 - line_width()), in_rail.cy, feed.cy)
+    if x is None:
+        raise LayoutError("no room in the channel for the feedback resistor's in line")
+    for y in (in_rail.cy, feed.cy):
+        via1(top, x, y)
+    vertical(top, x, in_rail.cy, feed.cy)
+    channel.add(x, in_rail.cy, feed.cy)
 
-    # signal ports on the channel buses
+    # out up the last gap, along just under the top region and up to the resistors' bar
+    bar = group_at.box(parts["out"])
+    stack = via_stack(top, "met1", "met4", bar.cx, snap(bar.y0 + OUT_WIDTH), along="y")
+    half = OUT_WIDTH / 2
+    turn = snap(base - OUT_WIDTH)
+    top.rect("met4", Box(gaps[-1] - half, out_bus.y0, gaps[-1] + half, turn + half))
+    top.rect("met4", Box(min(gaps[-1], bar.cx) - half, turn - half, max(gaps[-1], bar.cx) + half, turn + half))
+    top.rect("met4", Box(bar.cx - half, turn - half, bar.cx + half, stack["met4"].y1))
+
+    supplies(top, well_ring, guard, control_at, {"vdd": group_at.box(parts["vdd"])}, channel)
+
+    # signal ports
     middle = snap((inner_x0 + inner_x1) / 2)
-    for net in ("in", "out", *(f"b{bit}" for bit in bits)):
+    label(top, "met1", "in", Box(middle - LABEL_LENGTH / 2, in_rail.y0, middle + LABEL_LENGTH / 2, in_rail.y1))
+    label(top, "met4", "out", Box(middle - LABEL_LENGTH / 2, out_bus.y0, middle + LABEL_LENGTH / 2, out_bus.y1))
+    for bit in bits:
+        net = f"b{bit}"
         label(top, "met1", net, Box(middle - LABEL_LENGTH / 2, buses[net] - bus / 2, middle + LABEL_LENGTH / 2, buses[net] + bus / 2))
 
     library = gdstk.Library(cell, unit=1e-6, precision=1e-9)

@@ -1,3 +1,5 @@
+import math
+
 from .. import pdk
 from ..sizing import SOURCE_DRAIN_UM
 from .geometry import Block, Box, LayoutError, ceil_grid, cut_row, rule, snap
@@ -52,8 +54,8 @@ class MosFrame:
 
         # mcons on each strip, kept clear of the gate pads
         mcon = rule("mcon.size")
-        stop = self.pad[0] - rule("met1.space") - rule("met1.enclose_mcon_end")
-        self.mcons = cut_row(self.strip[0], stop, mcon, rule("mcon.space"))
+        self.mcon_stop = snap(self.pad[0] - rule("met1.space") - rule("met1.enclose_mcon_end"))
+        self.mcons = cut_row(self.strip[0], self.mcon_stop, mcon, rule("mcon.space"))
         self.strip_metal = (snap(self.mcons[0] - mcon / 2 - rule("met1.enclose_mcon_end")),
                             snap(self.mcons[-1] + mcon / 2 + rule("met1.enclose_mcon_end")))
 
@@ -79,15 +81,27 @@ class MosFrame:
         return Box(-self.outer, 0, self.centre(gates) + self.outer, self.width)
 
 
-def draw_strip(block, frame, x, low_metal, high_metal):
+def draw_strip(block, frame, x, low_metal, high_metal, licons=None, li_low=None):
+    """A contacted source or drain strip. licons narrows the contacts, and the li1 and metal with them, to part of
+    the finger; li_low carries the li1 alone further down. A metal end left as None stops at the last mcon."""
     licon, mcon = rule("licon.size"), rule("mcon.size")
-    for y in frame.licons:
+    licons = frame.licons if licons is None else licons
+    end = rule("li.enclose_licon_end")
+    low, high = snap(licons[0] - licon / 2 - end), snap(licons[-1] + licon / 2 + end)
+    for y in licons:
         block.rect("licon", Box.around(x, y, licon, licon))
-    block.rect("li1", Box(x - licon / 2, frame.strip[0], x + licon / 2, frame.strip[1]))
-    for y in frame.mcons:
+    block.rect("li1", Box(x - licon / 2, low if li_low is None else min(li_low, low), x + licon / 2, high))
+    # at a split end the metal stays within the li1, clear of the other net's strap
+    reach = mcon / 2 + rule("met1.enclose_mcon_end")
+    start = frame.strip[0] if licons[0] == frame.licons[0] else low + rule("met1.enclose_mcon_end")
+    stop = frame.mcon_stop if licons[-1] == frame.licons[-1] else min(high - rule("met1.enclose_mcon_end"), frame.mcon_stop)
+    mcons = cut_row(start, stop, mcon, rule("mcon.space"))
+    for y in mcons:
         block.rect("mcon", Box.around(x, y, mcon, mcon))
     half = mcon / 2 + rule("met1.enclose_mcon")
-    block.rect("met1", Box(x - half, low_metal, x + half, high_metal))
+    bottom = mcons[0] - reach if low_metal is None else low_metal
+    top = mcons[-1] + reach if high_metal is None else high_metal
+    block.rect("met1", Box(x - half, bottom, x + half, top))
 
 
 def draw_gate_bar(block, frame, xs, reach=None):
@@ -117,20 +131,40 @@ def gate_pad(block, frame, x):
 
 # TRANSISTOR
 
-def mosfet(device, up="a", pads=(), reach=None, name=None):
+def strip_nets(fingers):
+    """Net letter of each diffusion: a, b alternating from diffusion 1, each outer side on its neighbour's."""
+    nets = ["a"] + ["a" if (index - 1) % 2 == 0 else "b" for index in range(1, fingers + 2)]
+    return nets + [nets[-1]]
+
+
+def contact_regions(frame, shares):
+    """Licons of the falling and the rising strips, and the top of their li1."""
+    licon, end = rule("licon.size"), rule("li.enclose_licon_end")
+    count = len(frame.licons)
+    down, up = shares or (1, 1)
+    picked = {"down": frame.licons[:max(1, math.ceil(count * down - 1e-9))],
+              "up": frame.licons[count - max(1, math.ceil(count * up - 1e-9)):]}
+    return {side: (licons, snap(licons[-1] + licon / 2 + end)) for side, licons in picked.items()}
+
+
+def mosfet(device, up="a", pads=(), reach=None, rails=None, shares=None, name=None):
     """A multi-finger transistor with a shorted dummy at each end.
 
     Diffusion 0 and the last are the dummies' outer sides. Nets alternate a, b from diffusion 1; the strips
     of net up rise to the top rail over the gate bar, the others drop to the bottom rail. Gate pads sit at the
     diffusion indices in pads, beyond either end too, but never over a rising strip. Both rails run over the
-    diffusion indices reach, (first, last), which defaults to the device itself.
+    diffusion indices reach, (first, last), which defaults to the device itself; rails {"top": ..., "bottom": ...}
+    sets each rail's own span instead.
+
+    shares (down, up) contacts the falling strips over that lower share of the finger and the rising strips
+    over that upper share, so that where the two nets face each other only one of them has li1 and metal. A strip
+    shared with a dummy keeps its li1 down to the dummy's link.
     """
     kind = kind_of(device)
     fingers = device.fingers
     frame = MosFrame(device.width, device.length)
     gates = fingers + 2
-    nets = ["a"] + ["a" if (index - 1) % 2 == 0 else "b" for index in range(1, fingers + 2)]
-    nets.append(nets[-1])
+    nets = strip_nets(fingers)
     if up not in ("a", "b"):
         raise LayoutError(f"up must be a or b, not {up!r}")
     rising = {index for index in range(1, fingers + 2) if nets[index] == up}
@@ -139,8 +173,8 @@ def mosfet(device, up="a", pads=(), reach=None, name=None):
             raise LayoutError(f"no gate pad fits over diffusion {index}, whose strip rises")
 
     if not name:
-        marks = [*pads, *(reach or ())]
-        name = f"{kind}_w{tag(device.width)}_l{tag(device.length)}_m{fingers}_{up}" + "".join(f"_{mark}".replace("-", "n") for mark in marks)
+        marks = [*pads, *(reach or ()), *(index for side in sorted(rails or {}) for index in rails[side]), *(shares or ())]
+        name = f"{kind}_w{tag(device.width)}_l{tag(device.length)}_m{fingers}_{up}" + "".join(f"_{tag(mark)}".replace("-", "n") for mark in marks)
     block = Block(name)
     licon = rule("licon.size")
     diffusion = block.rect("diff", frame.diffusion(gates))
@@ -159,17 +193,31 @@ def mosfet(device, up="a", pads=(), reach=None, name=None):
     bar = draw_gate_bar(block, frame, real, (spots[0], spots[-1]))
     block.add_port("gate", "li1", bar)
 
-    # source and drain strips
+    # rails
     first, last = reach or (0, gates)
-    top = Box(frame.centre(min(first, 0)) - frame.pad_width / 2, frame.top_rail[0],
-              frame.centre(max(last, gates)) + frame.pad_width / 2, frame.top_rail[1])
-    bottom = Box(top.x0, frame.bottom_rail[0], top.x1, frame.bottom_rail[1])
+    spans = {"top": (min(first, 0), max(last, gates)), "bottom": (min(first, 0), max(last, gates))}
+    spans.update(rails or {})
+    top = Box(frame.centre(spans["top"][0]) - frame.pad_width / 2, frame.top_rail[0],
+              frame.centre(spans["top"][1]) + frame.pad_width / 2, frame.top_rail[1])
+    bottom = Box(frame.centre(spans["bottom"][0]) - frame.pad_width / 2, frame.bottom_rail[0],
+                 frame.centre(spans["bottom"][1]) + frame.pad_width / 2, frame.bottom_rail[1])
+    for index in range(1, gates):
+        box = top if index in rising else bottom
+        if not box.x0 < frame.centre(index) < box.x1:
+            raise LayoutError(f"diffusion {index} lies beyond its rail")
+
+    # source and drain strips
+    regions = contact_regions(frame, shares)
+    ends = {1, gates - 1}
     for index in range(1, gates):
         x = frame.centre(index)
-        if index in rising:
-            draw_strip(block, frame, x, frame.strip_metal[0], top.y1)
+        side = "up" if index in rising else "down"
+        licons, _ = regions[side]
+        li_low = frame.strip[0] if index in ends else None
+        if side == "up":
+            draw_strip(block, frame, x, None, top.y1, licons, li_low)
         else:
-            draw_strip(block, frame, x, bottom.y0, frame.strip_metal[1])
+            draw_strip(block, frame, x, bottom.y0, None, licons, li_low)
     block.rect("met1", top)
     block.rect("met1", bottom)
     down = "b" if up == "a" else "a"
@@ -179,10 +227,11 @@ def mosfet(device, up="a", pads=(), reach=None, name=None):
     # dummies: gate and outer side on the net of the shared side
     for outer, shared, gate in ((0, 1, 0), (gates, gates - 1, gates - 1)):
         x_outer, x_shared, x_gate = frame.centre(outer), frame.centre(shared), frame.gate(gate)
-        for y in frame.licons:
+        licons, high = regions["up" if shared in rising else "down"]
+        for y in licons:
             block.rect("licon", Box.around(x_outer, y, licon, licon))
         y0, y1 = frame.dummy_licon, frame.dummy_licon + licon
-        block.rect("li1", Box(x_outer - licon / 2, y0, x_outer + licon / 2, frame.strip[1]))
+        block.rect("li1", Box(x_outer - licon / 2, y0, x_outer + licon / 2, high))
         block.rect("li1", Box(x_shared - licon / 2, y0, x_shared + licon / 2, frame.strip[0] + licon))
         block.rect("li1", Box(min(x_outer, x_shared) - licon / 2, y0, max(x_outer, x_shared) + licon / 2, y1))
         contact = block.rect("licon", Box(x_gate - licon / 2, y0, x_gate + licon / 2, y1))

@@ -112,10 +112,11 @@ class Block:
             raise LayoutError(f"{self.name} has no port {name!r}" + (f" on {layer}" if layer else ""))
         return found[0]
 
-    def place(self, child, dx, dy):
+    def place(self, child, dx, dy, flip=False):
+        """Place child at (dx, dy); flip mirrors it about its own x axis first."""
         dx, dy = snap(dx), snap(dy)
-        self.cell.add(gdstk.Reference(child.cell, (dx, dy)))
-        placement = Placement(child, dx, dy)
+        self.cell.add(gdstk.Reference(child.cell, (dx, dy), x_reflection=flip))
+        placement = Placement(child, dx, dy, flip)
         self.placed.append(placement)
         return placement
 
@@ -135,15 +136,19 @@ class Placement:
     block: Block
     dx: float
     dy: float
-
-    def port(self, name, layer=None):
-        return self.block.port(name, layer).moved(self.dx, self.dy)
-
-    def ports(self, name):
-        return [port.moved(self.dx, self.dy) for port in self.block.ports.get(name, [])]
+    flip: bool = False
 
     def box(self, box):
+        if self.flip:
+            box = Box(box.x0, -box.y1, box.x1, -box.y0)
         return box.moved(self.dx, self.dy)
+
+    def port(self, name, layer=None):
+        found = self.block.port(name, layer)
+        return Port(found.name, found.layer, self.box(found.box))
+
+    def ports(self, name):
+        return [Port(port.name, port.layer, self.box(port.box)) for port in self.block.ports.get(name, [])]
 
     def fact(self, name):
         return self.block.facts[name]

@@ -11,31 +11,33 @@ def metal_width():
     return snap(max(rule("mcon.size") + 2 * rule("met1.enclose_mcon"), rule("via.size") + 2 * rule("met1.enclose_via"), tap_width()))
 
 
-def tap_strip(block, box, kind):
-    """A contacted tap strip along the longer side of box, on li1 and met1."""
+def tap_strip(block, box, kind, metal=True):
+    """A contacted tap strip along the longer side of box, on li1 and, with metal, on met1."""
     block.rect("tap", box)
     block.rect(KINDS[kind], box.grow(rule("implant.enclose_diff")))
-    block.rect("li1", box)
+    li = block.rect("li1", box)
     inset = rule("licon.tap_enclose_end")
     along_x = box.width >= box.height
     low, high = (box.x0, box.x1) if along_x else (box.y0, box.y1)
-    for cut in ("licon", "mcon"):
+    for cut in ("licon", "mcon") if metal else ("licon",):
         size = rule(f"{cut}.size")
         spots = cut_row(low + inset, high - inset, size, rule(f"{cut}.space"))
         if not spots:
             raise LayoutError(f"the tap strip {box} is too short for a {cut}")
         for spot in spots:
             block.rect(cut, Box.around(spot, box.cy, size, size) if along_x else Box.around(box.cx, spot, size, size))
+    if not metal:
+        return li
     half = metal_width() / 2
     if along_x:
         return block.rect("met1", Box(box.x0, box.cy - half, box.x1, box.cy + half))
     return block.rect("met1", Box(box.cx - half, box.y0, box.cx + half, box.y1))
 
 
-def tap_ring(name, inner, kind, bars=()):
+def tap_ring(name, inner, kind, bars=(), bare=()):
     """A closed tap ring whose inner edge is inner, with horizontal tap bars across it at the y ranges in bars.
 
-    An n+ ring draws its n-well over everything it encloses.
+    The sides named in bare stay on li1, without met1. An n+ ring draws its n-well over everything it encloses.
     """
     if kind not in KINDS:
         raise LayoutError(f"a tap ring is ptap or ntap, not {kind!r}")
@@ -50,7 +52,8 @@ def tap_ring(name, inner, kind, bars=()):
     }
     # corners belong to the horizontal sides; the vertical sides take contacts between them only
     for side, box in sides.items():
-        block.add_port(side, "met1", tap_strip(block, box, kind))
+        metal = side not in bare
+        block.add_port(side, "met1" if metal else "li1", tap_strip(block, box, kind, metal))
     for index, (low, high) in enumerate(bars):
         block.add_port(f"bar{index}", "met1", tap_strip(block, Box(inner.x0, low, inner.x1, high), kind))
     if kind == "ntap":
