@@ -27,4 +27,16 @@ Worst case over the five corners and the 30 mismatch samples, from `signoff sim 
 | supply current | 6.03 mA | ff_cold | at most 8 mA |
 | flatness (stretch) | 1.87 dB | ss_hot | at most 1 dB |
 
-The extracted figures are in the sign-off report (`build/signoff/tvws-rf-amp/report.json`).
+## Extracted figures
+
+Code 3 gain, steps and supply current on the extracted netlist (R and C), from `signoff run signoff/tvws-rf-amp.toml` through `.ci/run` in a clean clone at commit 555e357. Each run writes the full table to `build/signoff/tvws-rf-amp/spec/table.md`.
+
+| corner | gain 470 MHz | gain 698 MHz | steps 1, 2, 3 at 470 MHz | steps 1, 2, 3 at 698 MHz | current | noise 470 MHz |
+|---|---|---|---|---|---|---|
+| tt | 18.37 dB | 17.21 dB | 6.15, 6.22, 6.18 dB | 6.14, 6.19, 6.12 dB | 2.90 mA | 1.25 nV/rtHz |
+| ss_hot | 16.24 dB | 13.90 dB | 6.23, 6.21, 6.19 dB | 6.17, 6.13, 6.07 dB | 1.63 mA | 1.90 nV/rtHz |
+| ff_cold | 16.86 dB | 16.46 dB | 6.11, 6.18, 6.15 dB | 6.11, 6.17, 6.11 dB | 5.29 mA | 1.02 nV/rtHz |
+| sf | 18.18 dB | 17.04 dB | 6.12, 6.19, 6.16 dB | 6.10, 6.16, 6.09 dB | 2.62 mA | 1.23 nV/rtHz |
+| fs | 18.37 dB | 17.09 dB | 6.18, 6.23, 6.18 dB | 6.15, 6.18, 6.11 dB | 3.18 mA | 1.36 nV/rtHz |
+
+The 30 mismatch samples at tt gave steps from 5.93 to 6.45 dB, reverse isolation was at least 40.6 dB, and the stretch flatness reached 2.34 dB at ss_hot. The noise at ss_hot rose from 1.65 nV/rtHz on the schematic to 1.93 nV/rtHz at 698 MHz after extraction, so that row keeps only 3.5 % of margin. The supply current came out about 12 % below the schematic at ff_cold. Neither difference has been traced to its wires yet.
