@@ -75,5 +75,5 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - E1
      - In the first sign-off run of the layout (``signoff run signoff/tvws-rf-amp.toml`` at commit 81fe20c), step 1 fell to 4.5 dB at ss_hot and 698 MHz. The off switch between ``in`` and a disabled gate carried 10.7 fF of strap coupling per unit, so ``in`` reached the gates that should sit at ``vb`` and lifted the code 0 gain by about 0.6 dB. The ``out`` wiring added about 150 fF, which took gain_max_698 at ss_hot down to 12.09 dB.
      - high
-     - The switch to ``vb`` grew from 8 um nfet and 16 um pfet to 16 um and 32 um, and the ``vb`` decoupling capacitor from 2 pF to about 4 pF, so the disabled gates are held harder. The layout contacts the two sides of the switch from opposite ends and puts the nfet and pfet rows face to face, which cut the coupling to about 1.3 fF per unit and the ``out`` wiring to about 46 fF. The load went to 2.4 kOhm a side for gain at 698 MHz.
+     - The switch to ``vb`` grew from 8 um nfet and 16 um pfet to 16 um and 32 um, and the ``vb`` decoupling capacitor from 2 pF to about 4 pF, so the disabled gates are held harder. The layout contacts the two sides of the switch from opposite ends and puts the nfet and pfet rows face to face, which cut the coupling to about 1.3 fF per unit and the ``out`` wiring to about 46 fF (capacitors of the netlist from ``signoff extract`` at commit 555e357, summed per net pair). The load went to 2.4 kOhm a side for gain at 698 MHz.
      - The step rows and gain_max_698 on the extracted netlist in CI.
