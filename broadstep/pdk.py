@@ -1,7 +1,3 @@
-import os
-from pathlib import Path
-
-KIT = "sky130"
 GRID = 0.005  # um
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -42,7 +38,6 @@ LAYERS = {
     "npc": (95, 20),
     "rpm": (86, 20),
     "urpm": (79, 20),
-    "boundary": (235, 4),
 }
 
 # RULES
@@ -130,13 +125,6 @@ def rule(name):
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
-
-
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root or not Path(root, "sky130A").is_dir():
-        raise KitError("PDK_ROOT does not hold sky130A")
-    return Path(root)
 
 
 def resistor_model(kind, width):

@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - ``out`` shorted to ``vdd`` gives a zero AC output, so the logarithm fails and ngspice voids the run.
      - medium
      - The ac testbench floors every magnitude at 1e-9 before the logarithm and divides only by floored values.
-     - The bench check with ``out`` tied to the supply is not built yet.
+     - ``tests/test_ac_bench.py`` runs the testbench on a stand-in with ``out`` tied to ``vdd`` and on one whose output lies just above and just below the floor.
    * - 7
      - Continuous widths cannot be drawn at a fixed finger width, and a replica in another model bin moves its trip point.
      - medium
@@ -55,7 +55,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - 9
      - CI time, with the two-tone run on the extracted netlist at 3 to 7 minutes.
      - medium
-     - The two-tone testbench is not built yet. Its run must be timed at ss_hot before the budget is fixed.
+     - The extracted netlist holds about 11,000 wire resistors. The spec check took 570 s on 8 cores with ngspice's default sparse solver (commit 81fe20c) and 258 s with KLU (commit 555e357), and ``make test`` took 277 s in all. KLU has no noise analysis, so the testbench takes the sparse solver for its noise runs, at the two band edges only. The two-tone testbench is not built yet, and its run must be timed at ss_hot before the budget is fixed.
      - The CI log prints the time of ``make test``.
    * - 10
      - Cin left out the Miller term, so code 3 Cin is near 400 fF, not 159 fF.
