@@ -55,7 +55,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - 9
      - CI time, with the two-tone run on the extracted netlist at 3 to 7 minutes.
      - medium
-     - The extracted netlist holds about 11,000 wire resistors. The spec check took 570 s on 8 cores with ngspice's default sparse solver (commit 81fe20c) and 258 s with KLU (commit 555e357), and ``make test`` took 277 s in all. KLU has no noise analysis, so the testbench takes the sparse solver for its noise runs, at the two band edges only. The two-tone testbench is not built yet, and its run must be timed at ss_hot before the budget is fixed.
+     - The extracted netlist holds about 11,000 wire resistors. The spec check took 570 s on 8 cores with ngspice's default sparse solver and noise at 58 frequencies (commit 81fe20c), and 258 s with KLU and noise at the two band edges (commit 555e357), where ``make test`` took 277 s in all. KLU has no noise analysis, so the testbench takes the sparse solver for its noise runs. The two-tone testbench is not built yet, and its run must be timed at ss_hot before the budget is fixed.
      - The CI log prints the time of ``make test``.
    * - 10
      - Cin left out the Miller term, so code 3 Cin is near 400 fF, not 159 fF.
