@@ -63,7 +63,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - Not built yet. Cgd(1 + A) goes into Cin for every code.
      - The model check of Cin, not built yet.
    * - R1
-     - A Verilog-A model that takes its noise from the code 3 figure is far too quiet at the low codes. In ``signoff sim signoff/tvws-rf-amp.toml ac --schematic`` at commit 28e9263, tt gives 13.5 nV/rtHz at code 0 against 1.09 nV/rtHz at code 3 (470 MHz), a factor of 12.
+     - A Verilog-A model that takes its noise from the code 3 figure is far too quiet at the low codes. On the extracted netlist at tt (``signoff run`` in a clean clone at commit e4eee65), the ac testbench gives 11.4 nV/rtHz at code 0 against 1.25 nV/rtHz at code 3 (470 MHz), a factor of 9.
      - medium
      - The ac testbench prints noise at every code. The Verilog-A model must build its noise table from those figures, and its check must compare .noise of the compiled model with the transistor bench at codes 0 and 3.
      - Not built yet. The rule stands in the pending row of the Verilog-A model.
