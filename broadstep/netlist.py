@@ -39,7 +39,11 @@ def schematic(spec, sizing):
 
 def bench(name, spec):
     low, high = spec.band
-    return render(f"{name}.sp.j2", cell=spec.cell, design=spec.name, ports=ports(spec), bits=spec.codes - 1,
+    dut = {"vss": "0"}
+    iso = {"in": "in_iso", "out": "out_iso", "vdd": "vdd_iso", "vss": "0"}
+    return render(f"{name}.sp.j2", cell=spec.cell, design=spec.name, bits=spec.codes - 1,
+                  dut_nets=[dut.get(port, port) for port in ports(spec)],
+                  iso_nets=[iso.get(port, port) for port in ports(spec)],
                   codes=codes(spec), low=low, high=high, low_mhz=round(low / 1e6), high_mhz=round(high / 1e6),
                   points=int(round((high - low) / 4e6)) + 1)
 

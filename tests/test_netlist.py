@@ -105,3 +105,4 @@ def test_bench_band_edges(design):
     for code in range(4):
         assert f"gain_c{code}_470_db" in text and f"gain_c{code}_698_db" in text and f"idd_c{code}_ma" in text
     assert "xdut in out b1 b2 b3 vdd 0 tvws_rf_amp" in text
+    assert "xiso in_iso out_iso b1 b2 b3 vdd_iso 0 tvws_rf_amp" in text
