@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - 1
      - The switch to ``in`` was left out of the noise model. At the trip point it conducts through its nfet with little overdrive and with body effect, so noise_470 and noise_698 fail at ss_hot.
      - high
-     - The switch is sized for noise. The hand-budget switch of 24 um gave 2.09 nV/rtHz at ss_hot on the schematic, so it is 48 um of nfet per unit (1.66 nV/rtHz). The equations and the optimiser will hold it as a variable.
+     - The switch is sized for noise. The hand-budget switch of 24 um gave 2.09 nV/rtHz at ss_hot on the schematic (a schematic run of an uncommitted copy of sizing.json), so it is 48 um of nfet per unit (1.66 nV/rtHz, ``signoff sim signoff/tvws-rf-amp.toml ac --schematic`` at commit 28e9263). The equations and the optimiser will hold it as a variable.
      - ``signoff sim signoff/tvws-rf-amp.toml ac --schematic`` at ss_hot (designs/tvws-rf-amp/README.md), and the noise rows on the extracted netlist in CI. The model check and the bench check of eight transconductors behind 1 kOhm are not built yet.
    * - 2
      - gain_max_698 at ss_hot falls to about 12 dB with res low, 100 C and a real switch.

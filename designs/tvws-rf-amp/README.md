@@ -2,7 +2,7 @@
 
 `sizing.json` is set by schematic and extracted runs for now. The optimiser will replace it.
 
-We started from the hand-budget point of the architecture that met the rows at ss_hot and ff_cold: units of 12 um nfet and 24 um pfet, a switch to `in` of 24 um nfet and 8 um pfet per unit, and Rup = Rdn = 1.2 kOhm. Rounded to whole fingers of 2 um (nfet) and 4 um (pfet), with one-finger switches to `vb`, that point missed two rows on the schematic at ss_hot: step 3 at 470 MHz (7.08 dB) and the noise rows (2.09 nV/rtHz). The first extraction then showed two more misses (doc/design_review.rst, row E1). We changed five things, each checked with `signoff sim signoff/tvws-rf-amp.toml ac --schematic` and then with `signoff run`.
+We started from the hand-budget point of the architecture that met the rows at ss_hot and ff_cold: units of 12 um nfet and 24 um pfet, a switch to `in` of 24 um nfet and 8 um pfet per unit, and Rup = Rdn = 1.2 kOhm. Rounded to whole fingers of 2 um (nfet) and 4 um (pfet), with one-finger switches to `vb`, that point missed step 3 at 470 MHz on the schematic at ss_hot (7.08 dB, `signoff sim signoff/tvws-rf-amp.toml ac --schematic` at commit b01b290). With two-finger switches to `vb` it also missed the noise rows (2.09 nV/rtHz at ss_hot, the same run on an uncommitted copy of sizing.json). The first extraction then showed two more misses (doc/design_review.rst, row E1). We changed five things, each checked with `signoff sim signoff/tvws-rf-amp.toml ac --schematic` and then with `signoff run`.
 
 - The nfet finger width went from 2 um to 4 um. The unit nfet stays at 12 um (3 fingers), so it now sits in the 3 to 5 um model bin, like the pfet. This gave about 1 dB more gain at ss_hot and a smaller step spread under mismatch.
 - The switch to `in` went from 24 um to 48 um of nfet (12 fingers). Its thermal noise was the largest term at ss_hot.
