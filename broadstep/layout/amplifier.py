@@ -9,6 +9,7 @@ from .. import netlist
 from . import devices, resistors, rings
 from .devices import MosFrame, kind_of, strip_nets
 from .geometry import Block, Box, LayoutError, label, rule, snap, via1, via_stack
+from .routing import SEARCH_STEP, Channel, bus_height, drop, line_end, line_width, supply_width, vertical
 
 # SLICE ROWS
 # Bottom to top: device, bottom net, top net, gate net, turned over so that the gate bar lies below, and the
@@ -40,31 +41,9 @@ END_COST = 2
 OUT_WIDTH = 0.6  # um, met4 out bus
 
 DECAP_ROWS = (1, 2, 4, 8)  # tried in turn until the capacitor fits beside the control block
-SEARCH_STEP = 0.04  # um, when sliding a line or a block along the channel
 STACK_PITCH = 3.0  # um between supply stacks on a rail
 TIE_COUNT = 8  # bulk ties of the capacitor to the guard ring
 LABEL_LENGTH = 2.0  # um
-
-
-def line_width():
-    return snap(rule("via.size") + 2 * rule("met2.enclose_via"))
-
-
-def line_end():
-    return snap(rule("via.size") / 2 + rule("met2.enclose_via_end"))
-
-
-def bus_height():
-    return snap(rule("via.size") + 2 * rule("met1.enclose_via"))
-
-
-def supply_width():
-    return snap(rule("via2.size") + 2 * rule("met3.enclose_via2"))
-
-
-def vertical(block, x, y0, y1):
-    half = line_width() / 2
-    return block.rect("met2", Box(x - half, min(y0, y1) - line_end(), x + half, max(y0, y1) + line_end()))
 
 
 def rising(device, up):
@@ -494,46 +473,6 @@ def control_block(name, columns, place_column):
         block.rect("met1", Box(rail.x0, ring_top, rail.x1, rail.y0))
     block.facts.update(stubs=stubs, nfets=nfets, ring=ring, n_y=n_y, n_frames=n_frames)
     return block
-
-
-# CHANNEL
-
-class Channel:
-    """Met2 drawn so far, to find room for more."""
-
-    def __init__(self):
-        self.taken = []
-
-    @staticmethod
-    def reach(x, y0, y1, pad=False):
-        """The met2 of a line from y0 to y1, or with pad, of a stack's landing pad."""
-        half = line_width() / 2
-        if pad:
-            half = snap(max(half, rule("via2.size") / 2 + rule("met2.enclose_via2_end")))
-        end = max(line_end(), half) if pad else line_end()
-        return Box(x - half, min(y0, y1) - end, x + half, max(y0, y1) + end)
-
-    def add(self, x, y0, y1, pad=False):
-        self.taken.append(self.reach(x, y0, y1, pad))
-
-    def free(self, x, y0, y1, pad=False):
-        mine = self.reach(x, y0, y1, pad).grow(rule("met2.space") - 1e-6)
-        return not any(mine.overlaps(other) for other in self.taken)
-
-    def slide(self, x, stop, y0, y1, pad=False):
-        """The first x from x to stop where a line or pad fits, or None."""
-        while x <= stop:
-            if self.free(x, y0, y1, pad):
-                return snap(x)
-            x = snap(x + SEARCH_STEP)
-        return None
-
-
-def drop(top, channel, x, y, bus):
-    """A met2 line from y down to a channel bus, with its via there."""
-    vertical(top, x, y, bus)
-    via1(top, x, bus)
-    channel.add(x, y, bus)
 
 
 # PLACEMENT
