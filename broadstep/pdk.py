@@ -101,6 +101,7 @@ RULES = {
     "met2.enclose_via2_end": 0.085,
     "met3.enclose_via2": 0.065,
     "met3.enclose_via2_end": 0.065,
+    "met3.space": 0.3,  # m3.2
     "met3.area": 0.24,
     "via3.size": 0.2,
     "via3.space": 0.2,

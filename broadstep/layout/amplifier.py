@@ -30,6 +30,7 @@ SEAMS = ("shared", "ptap", "well", "ntap", "shared")
 TAP_NETS = {"ptap": "vss", "ntap": "vdd", "well": None}
 LINES = ("g", "en", "enb", "out")  # met2 lines of the slice; out only bridges the well seam
 CHANNEL_LINES = ("en", "enb")  # run on up to the control buses
+BOTH_ENDS = ("unit_n", "unit_p")  # gates contacted above and below the fingers, for less gate resistance
 JOINED = ("in", "vb")  # rails drawn on through every slice and tied together in the gaps between slices
 SHIELDED = {"g": {"in", "out"}, "en": {"out"}, "enb": {"out"}, "out": {"g"}}  # nets a line keeps off and away from
 
@@ -44,6 +45,16 @@ DECAP_ROWS = (1, 2, 4, 8)  # tried in turn until the capacitor fits beside the c
 STACK_PITCH = 3.0  # um between supply stacks on a rail
 TIE_COUNT = 8  # bulk ties of the capacitor to the guard ring
 LABEL_LENGTH = 2.0  # um
+
+
+def row_frame(sizing, name):
+    part = sizing[name]
+    return MosFrame(part.width, part.length, name in BOTH_ENDS)
+
+
+def strip_columns(name, gates):
+    """Diffusion indices that carry a strip with metal: the outer sides too where the gate has two bars."""
+    return range(0, gates + 1) if name in BOTH_ENDS else range(1, gates)
 
 
 def rising(device, up):
@@ -112,7 +123,7 @@ class Planner:
     def __init__(self, sizing):
         self.names = [row[0] for row in ROWS]
         self.parts = {name: sizing[name] for name in self.names}
-        frames = {name: MosFrame(part.width, part.length) for name, part in self.parts.items()}
+        frames = {name: row_frame(sizing, name) for name in self.names}
         pitches = {frame.pitch for frame in frames.values()}
         if len(pitches) != 1:
             raise LayoutError("the slice's transistors must share one gate pitch")
@@ -148,7 +159,7 @@ class Planner:
         net = bottom if side == "bottom" else top
         if net in JOINED:
             return self.reach[name]
-        found = [offset + column for column in range(1, self.gates[name]) if nets[column] == net]
+        found = [offset + column for column in strip_columns(name, self.gates[name]) if nets[column] == net]
         found += [track for line, track in tracks.items() if (index, side) in self.spots[line]]
         return min(found), max(found)
 
@@ -170,7 +181,7 @@ class Planner:
                 if not low <= track <= high:
                     return math.inf
                 if place == "pad":
-                    if 1 <= column <= count - 1 and nets[column] == rises:
+                    if column in strip_columns(name, count) and nets[column] == rises:
                         return math.inf
                     total += BAR_COST[line] * max(0, 1 - column, column - count + 1)
             if below < index + 0.5 < above and 0 <= column <= count:
@@ -316,7 +327,7 @@ def stack_rows(sizing):
     """Diffusion bottom of every row and the y span of every tap strip between and around them, from the guard
     ring's south side at y = 0 up to the n-well ring's north side."""
     tap = rings.tap_width()
-    frames = {row[0]: MosFrame(sizing[row[0]].width, sizing[row[0]].length) for row in ROWS}
+    frames = {row[0]: row_frame(sizing, row[0]) for row in ROWS}
     first, last = ROWS[0], ROWS[-1]
     rows_y = {first[0]: snap(tap - side_below(frames[first[0]], first[4], first[1] == "vss"))}
     taps = {"south": (0.0, tap)}
@@ -332,14 +343,52 @@ def stack_rows(sizing):
         start = y + side_above(below, lower[4], lower[2] == net)
         if seam == "well":
             start = max(start, y + below.width + rule("nwell.space_ndiff") + rule("nwell.enclose_ntap"))
+            if lower[0] in BOTH_ENDS:
+                start = max(start, y + strap_offset(below, lower[4]) + strap_clearance() - tap / 2)
         taps[seam] = (snap(start), snap(start + tap))
         rows_y[upper[0]] = snap(start + tap - side_below(above, upper[4], upper[1] == net))
+        if seam == "well" and upper[0] in BOTH_ENDS:
+            least = start + tap / 2 + strap_clearance() - strap_offset(above, upper[4])
+            rows_y[upper[0]] = snap(max(rows_y[upper[0]], least))
     start = snap(rows_y[last[0]] + side_above(frames[last[0]], last[4], last[2] == "vdd"))
     taps["north"] = (start, snap(start + tap))
     return rows_y, taps
 
 
 # UNIT SLICE
+
+def strap_height():
+    return snap(rule("via2.size") + 2 * rule("met3.enclose_via2"))
+
+
+def out_landing():
+    """Height of the met3 landing of out's stack at the well seam, which takes its larger end along x."""
+    return snap(max(rule("via2.size") + 2 * rule("met3.enclose_via2"), rule("via3.size") + 2 * rule("met3.enclose_via3")))
+
+
+def strap_clearance():
+    """From the centre of a second gate bar's strap to the centre of the well seam."""
+    return snap(strap_height() / 2 + rule("met3.space") + out_landing() / 2)
+
+
+def strap_offset(frame, turned):
+    """Centre of the second gate bar's pads above the bottom of the row's diffusion, as placed."""
+    return frame.bar_centre if turned else snap(frame.width - frame.bar_centre)
+
+
+def strap_columns(plan, sizing, index):
+    """Pads of a row's second gate bar: over every rising strip whose track carries no other net's line."""
+    name = ROWS[index][0]
+    fingers = sizing[name].fingers
+    nets = strip_nets(fingers)
+    offset = plan.offsets[name]
+    others = {plan.tracks[line] for line in LINES if line != "g"}
+    columns = [column for column in range(1, fingers + 2)
+               if nets[column] == plan.ups[name] and offset + column not in others]
+    if not columns:
+        raise LayoutError(f"no pad of {name}'s second gate bar clears the slice's lines")
+    return tuple(columns)
+
 
 def rail_of(placement, plan, row, net):
     """World box of the rail of net in a placed row."""
@@ -352,11 +401,14 @@ def draw_slice(name, sizing, plan, rows_y, taps):
     """The devices, the rails that two rows share, the lines, and out's stack up to met4 over the well seam."""
     block = Block(name)
     placed = {}
-    for row in ROWS:
+    low_pads = {}
+    for index, row in enumerate(ROWS):
         device_name, turned, shares = row[0], row[4], row[5]
         part = sizing[device_name]
+        if device_name in BOTH_ENDS:
+            low_pads[device_name] = strap_columns(plan, sizing, index)
         device = devices.mosfet(part, plan.ups[device_name], pads=plan.pads[device_name], rails=plan.rails[device_name],
-                                shares=shares, name=f"{name}_{device_name}")
+                                shares=shares, name=f"{name}_{device_name}", low_pads=low_pads.get(device_name))
         y = rows_y[device_name] + part.width if turned else rows_y[device_name]
         placed[device_name] = block.place(device, plan.offsets[device_name] * plan.pitch, y, flip=turned)
 
@@ -389,10 +441,26 @@ def draw_slice(name, sizing, plan, rows_y, taps):
         vertical(block, x, min(points), high)
         lines[line] = (x, min(points), high)
 
+    # second gate bars: a met3 strap over each, down to every pad and to the g line
+    g_x = lines["g"][0]
+    for device_name, columns in low_pads.items():
+        device = placed[device_name]
+        ys = {device.port(f"low@{column}").box.cy for column in columns}
+        if len(ys) != 1:
+            raise LayoutError(f"the second gate bar of {device_name} has no pads in one row")
+        y = ys.pop()
+        xs = [snap(device.dx + column * plan.pitch) for column in columns]
+        for x in xs:
+            via_stack(block, "met1", "met3", x, y, along={"met1": "x", "met2": "y", "met3": "x"})
+        if g_x not in xs:
+            via_stack(block, "met2", "met3", g_x, y, along={"met2": "y", "met3": "x"})
+        half = strap_height() / 2
+        block.rect("met3", Box(min(xs + [g_x]) - half, y - half, max(xs + [g_x]) + half, y + half))
+
     # out up to its met4 bus
     x = lines["out"][0]
     seam = snap(sum(taps["well"]) / 2)
-    via_stack(block, "met2", "met4", x, seam, along={"met2": "y", "met3": "y", "met4": "x"})
+    via_stack(block, "met2", "met4", x, seam, along={"met2": "y", "met3": "x", "met4": "x"})
     rails = {(index, side): rail(index, side) for index in range(len(ROWS)) for side in ("bottom", "top")}
     block.facts.update(lines=lines, rows=placed, rails=rails, out=(x, seam))
     return block
@@ -631,7 +699,7 @@ def build(spec, sizing):
     cell = spec.cell
     plan = plan_slice(sizing)
     pitch = plan.pitch
-    frames = {row[0]: MosFrame(sizing[row[0]].width, sizing[row[0]].length) for row in ROWS}
+    frames = {row[0]: row_frame(sizing, row[0]) for row in ROWS}
     pfets = [row[0] for row in ROWS if kind_of(sizing[row[0]]) == "pfet"]
     nfets = [row[0] for row in ROWS if row[0] not in pfets]
     tap = rings.tap_width()
@@ -777,6 +845,7 @@ def build(spec, sizing):
         top.rect("met1", Box(box.x1, box.y0, east.cx, box.y1))
     feed = group_at.box(parts["in"])
     in_rail = max(joined["in"], key=lambda box: box.cy)
+    low_in = min(joined["in"], key=lambda box: box.cy)
     x = channel.slide(snap(feed.x0 + line_width()), snap(feed.x1 - line_width()), in_rail.cy, feed.cy)
     if x is None:
         raise LayoutError("no room in the channel for the feedback resistor's in line")
@@ -798,7 +867,7 @@ def build(spec, sizing):
 
     # signal ports
     middle = snap((inner_x0 + inner_x1) / 2)
-    label(top, "met1", "in", Box(middle - LABEL_LENGTH / 2, in_rail.y0, middle + LABEL_LENGTH / 2, in_rail.y1))
+    label(top, "met1", "in", Box(middle - LABEL_LENGTH / 2, low_in.y0, middle + LABEL_LENGTH / 2, low_in.y1))
     label(top, "met4", "out", Box(middle - LABEL_LENGTH / 2, out_bus.y0, middle + LABEL_LENGTH / 2, out_bus.y1))
     for bit in bits:
         net = f"b{bit}"

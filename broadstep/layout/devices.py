@@ -2,7 +2,7 @@ import math
 
 from .. import pdk
 from ..sizing import SOURCE_DRAIN_UM
-from .geometry import Block, Box, LayoutError, ceil_grid, cut_row, rule, snap
+from .geometry import Block, Box, LayoutError, ceil_grid, cut_row, hull, rule, snap
 
 
 def kind_of(device):
@@ -22,11 +22,16 @@ def tag(value):
 
 
 class MosFrame:
-    """Coordinates shared by the transistor and the MOS capacitor: diffusion j is centred on x = j * pitch."""
+    """Coordinates shared by the transistor and the MOS capacitor: diffusion j is centred on x = j * pitch.
 
-    def __init__(self, width, length):
+    With both, the gate has a second bar below the diffusion, the mirror image of the one above, and the
+    bottom rail moves down past it.
+    """
+
+    def __init__(self, width, length, both=False):
         self.width = width
         self.length = length
+        self.both = both
         self.source_drain = SOURCE_DRAIN_UM
         if length < rule("poly.width") - 1e-9:
             raise LayoutError(f"a gate {length} um long is below the poly width rule")
@@ -55,15 +60,22 @@ class MosFrame:
         # mcons on each strip, kept clear of the gate pads
         mcon = rule("mcon.size")
         self.mcon_stop = snap(self.pad[0] - rule("met1.space") - rule("met1.enclose_mcon_end"))
-        self.mcons = cut_row(self.strip[0], self.mcon_stop, mcon, rule("mcon.space"))
+        start = snap(width - self.mcon_stop) if both else self.strip[0]
+        self.mcons = cut_row(start, self.mcon_stop, mcon, rule("mcon.space"))
         self.strip_metal = (snap(self.mcons[0] - mcon / 2 - rule("met1.enclose_mcon_end")),
                             snap(self.mcons[-1] + mcon / 2 + rule("met1.enclose_mcon_end")))
 
-        # dummy gate contacts, below the diffusion
-        self.dummy_licon = snap(min(self.strip[0] - rule("li.space"), -rule("licon.poly_pdiff_space"),
-                                    -rule("npc.gate_space") - rule("npc.enclose_licon")) - licon)
-        rail_top = snap(self.strip_metal[0] - rule("met1.space"))
-        self.bottom_rail = (snap(rail_top - self.rail_height), rail_top)
+        # dummy gate contacts below the diffusion, on the second gate bar's row when there is one
+        if both:
+            self.low_bar_licon = snap(width - self.bar_licon - licon)
+            self.low_pad = (snap(width - self.pad[1]), snap(width - self.pad[0]))
+            self.dummy_licon = self.low_bar_licon
+            self.bottom_rail = (snap(width - self.top_rail[1]), snap(width - self.top_rail[0]))
+        else:
+            self.dummy_licon = snap(min(self.strip[0] - rule("li.space"), -rule("licon.poly_pdiff_space"),
+                                        -rule("npc.gate_space") - rule("npc.enclose_licon")) - licon)
+            rail_top = snap(self.strip_metal[0] - rule("met1.space"))
+            self.bottom_rail = (snap(rail_top - self.rail_height), rail_top)
 
         # reach of every layer, for spacing rows of devices
         self.npc_top = snap(self.bar_licon + licon + rule("npc.enclose_licon"))
@@ -104,10 +116,12 @@ def draw_strip(block, frame, x, low_metal, high_metal, licons=None, li_low=None)
     block.rect("met1", Box(x - half, bottom, x + half, top))
 
 
-def draw_gate_bar(block, frame, xs, reach=None):
-    """Poly contacts at xs on a poly bar over them; the li bar also reaches the x range reach for gate pads."""
+def draw_gate_bar(block, frame, xs, reach=None, low=False):
+    """Poly contacts at xs on a poly bar over them; the li bar also reaches the x range reach for gate pads.
+    low draws the second bar, below the diffusion."""
     licon, mcon = rule("licon.size"), rule("mcon.size")
-    y0, y1 = frame.bar_licon, frame.bar_licon + licon
+    y0 = frame.low_bar_licon if low else frame.bar_licon
+    y1 = y0 + licon
     for x in xs:
         block.rect("licon", Box(x - licon / 2, y0, x + licon / 2, y1))
     contacts = Box(xs[0] - licon / 2, y0, xs[-1] + licon / 2, y1)
@@ -123,10 +137,11 @@ def widen(box, least):
     return box.grow(ceil_grid(max(0, least - box.width) / 2), ceil_grid(max(0, least - box.height) / 2))
 
 
-def gate_pad(block, frame, x):
+def gate_pad(block, frame, x, low=False):
     mcon = rule("mcon.size")
-    block.rect("mcon", Box.around(x, frame.bar_centre, mcon, mcon))
-    return block.rect("met1", Box(x - frame.pad_width / 2, frame.pad[0], x + frame.pad_width / 2, frame.pad[1]))
+    y0, y1 = frame.low_pad if low else frame.pad
+    block.rect("mcon", Box.around(x, (y0 + y1) / 2, mcon, mcon))
+    return block.rect("met1", Box(x - frame.pad_width / 2, y0, x + frame.pad_width / 2, y1))
 
 
 # TRANSISTOR
@@ -147,7 +162,7 @@ def contact_regions(frame, shares):
     return {side: (licons, snap(licons[-1] + licon / 2 + end)) for side, licons in picked.items()}
 
 
-def mosfet(device, up="a", pads=(), reach=None, rails=None, shares=None, name=None):
+def mosfet(device, up="a", pads=(), reach=None, rails=None, shares=None, name=None, low_pads=None):
     """A multi-finger transistor with a shorted dummy at each end.
 
     Diffusion 0 and the last are the dummies' outer sides. Nets alternate a, b from diffusion 1; the strips
@@ -159,21 +174,31 @@ def mosfet(device, up="a", pads=(), reach=None, rails=None, shares=None, name=No
     shares (down, up) contacts the falling strips over that lower share of the finger and the rising strips
     over that upper share, so that where the two nets face each other only one of them has li1 and metal. A strip
     shared with a dummy keeps its li1 down to the dummy's link.
+
+    low_pads, where given, contacts every finger at both ends: a second gate bar runs below the diffusion, with
+    pads at those diffusion indices over rising strips. The dummies' outer sides are then strips like the rest,
+    with metal to their neighbour's rail, and each dummy's gate is contacted outward beside the second bar.
     """
     kind = kind_of(device)
     fingers = device.fingers
-    frame = MosFrame(device.width, device.length)
+    both = low_pads is not None
+    frame = MosFrame(device.width, device.length, both)
     gates = fingers + 2
     nets = strip_nets(fingers)
     if up not in ("a", "b"):
         raise LayoutError(f"up must be a or b, not {up!r}")
-    rising = {index for index in range(1, fingers + 2) if nets[index] == up}
+    strips = range(0, gates + 1) if both else range(1, gates)
+    rising = {index for index in strips if nets[index] == up}
     for index in pads:
         if index in rising:
             raise LayoutError(f"no gate pad fits over diffusion {index}, whose strip rises")
+    for index in low_pads or ():
+        if index not in rising or not 1 <= index <= gates - 1:
+            raise LayoutError(f"no low gate pad fits over diffusion {index}, whose strip falls or lies outside")
 
     if not name:
         marks = [*pads, *(reach or ()), *(index for side in sorted(rails or {}) for index in rails[side]), *(shares or ())]
+        marks += ["low", *low_pads] if both else []
         name = f"{kind}_w{tag(device.width)}_l{tag(device.length)}_m{fingers}_{up}" + "".join(f"_{tag(mark)}".replace("-", "n") for mark in marks)
     block = Block(name)
     licon = rule("licon.size")
@@ -187,11 +212,14 @@ def mosfet(device, up="a", pads=(), reach=None, rails=None, shares=None, name=No
         if index in (0, gates - 1):
             block.rect("poly", Box(x - device.length / 2, frame.dummy_licon, x + device.length / 2, device.width + endcap))
         else:
-            block.rect("poly", Box(x - device.length / 2, -endcap, x + device.length / 2, frame.bar_licon))
+            block.rect("poly", Box(x - device.length / 2, frame.low_bar_licon if both else -endcap, x + device.length / 2, frame.bar_licon))
     real = [frame.gate(index) for index in range(1, gates - 1)]
     spots = sorted({*real, *(frame.centre(index) for index in pads)})
     bar = draw_gate_bar(block, frame, real, (spots[0], spots[-1]))
     block.add_port("gate", "li1", bar)
+    if both:
+        spots = sorted({*real, *(frame.centre(index) for index in low_pads)})
+        block.add_port("gate", "li1", draw_gate_bar(block, frame, real, (spots[0], spots[-1]), low=True))
 
     # rails
     first, last = reach or (0, gates)
@@ -201,19 +229,20 @@ def mosfet(device, up="a", pads=(), reach=None, rails=None, shares=None, name=No
               frame.centre(spans["top"][1]) + frame.pad_width / 2, frame.top_rail[1])
     bottom = Box(frame.centre(spans["bottom"][0]) - frame.pad_width / 2, frame.bottom_rail[0],
                  frame.centre(spans["bottom"][1]) + frame.pad_width / 2, frame.bottom_rail[1])
-    for index in range(1, gates):
+    for index in strips:
         box = top if index in rising else bottom
         if not box.x0 < frame.centre(index) < box.x1:
             raise LayoutError(f"diffusion {index} lies beyond its rail")
 
     # source and drain strips
     regions = contact_regions(frame, shares)
-    ends = {1, gates - 1}
-    for index in range(1, gates):
+    ends = {0, gates} if both else {1, gates - 1}
+    link = snap(frame.dummy_licon - rule("li.enclose_licon_end")) if both else frame.strip[0]
+    for index in strips:
         x = frame.centre(index)
         side = "up" if index in rising else "down"
         licons, _ = regions[side]
-        li_low = frame.strip[0] if index in ends else None
+        li_low = link if index in ends else None
         if side == "up":
             draw_strip(block, frame, x, None, top.y1, licons, li_low)
         else:
@@ -224,7 +253,41 @@ def mosfet(device, up="a", pads=(), reach=None, rails=None, shares=None, name=No
     block.add_port(up, "met1", top)
     block.add_port(down, "met1", bottom)
 
-    # dummies: gate and outer side on the net of the shared side
+    if both:
+        draw_flags(block, frame, gates)
+    else:
+        draw_dummy_links(block, frame, gates, regions, rising)
+
+    for index in pads:
+        block.add_port(f"gate@{index}", "met1", gate_pad(block, frame, frame.centre(index)))
+    for index in low_pads or ():
+        block.add_port(f"low@{index}", "met1", gate_pad(block, frame, frame.centre(index), low=True))
+
+    block.facts.update(diffusion=diffusion)
+    return block
+
+
+def draw_flags(block, frame, gates):
+    """Each dummy's gate on a contact held outward of its finger, clear of the second bar's li1 and poly; the
+    outer strip's li1 comes down to it."""
+    licon, mcon = rule("licon.size"), rule("mcon.size")
+    y0 = frame.dummy_licon
+    inner = snap(frame.centre(1) - mcon / 2 - rule("li.space"))
+    contacts = [Box(inner - licon, y0, inner, y0 + licon)]
+    far = snap(frame.centre(gates) - inner)
+    contacts.append(Box(far, y0, far + licon, y0 + licon))
+    for contact in contacts:
+        block.rect("licon", contact)
+        block.rect("poly", contact.grow(rule("licon.poly_enclose"), rule("licon.poly_enclose_end")))
+        block.rect("li1", contact.grow(0, rule("li.enclose_licon_end")))
+    # one npc over the whole row, since the gaps between the flags and the bar are below npc spacing
+    row = hull(contacts).grow(rule("npc.enclose_licon"))
+    block.rect("npc", widen(row, rule("npc.width")))
+
+
+def draw_dummy_links(block, frame, gates, regions, rising):
+    """Each dummy's gate and outer side tied to the shared strip by an li1 link below the diffusion."""
+    licon = rule("licon.size")
     for outer, shared, gate in ((0, 1, 0), (gates, gates - 1, gates - 1)):
         x_outer, x_shared, x_gate = frame.centre(outer), frame.centre(shared), frame.gate(gate)
         licons, high = regions["up" if shared in rising else "down"]
@@ -237,12 +300,6 @@ def mosfet(device, up="a", pads=(), reach=None, rails=None, shares=None, name=No
         contact = block.rect("licon", Box(x_gate - licon / 2, y0, x_gate + licon / 2, y1))
         block.rect("poly", contact.grow(rule("licon.poly_enclose"), rule("licon.poly_enclose_end")))
         block.rect("npc", widen(contact.grow(rule("npc.enclose_licon")), rule("npc.width")))
-
-    for index in pads:
-        block.add_port(f"gate@{index}", "met1", gate_pad(block, frame, frame.centre(index)))
-
-    block.facts.update(diffusion=diffusion)
-    return block
 
 
 # MOS CAPACITOR
