@@ -31,7 +31,8 @@ TAP_NETS = {"ptap": "vss", "ntap": "vdd", "well": None}
 LINES = ("g", "en", "enb", "out")  # met2 lines of the slice; out only bridges the well seam
 CHANNEL_LINES = ("en", "enb")  # run on up to the control buses
 BOTH_ENDS = ("unit_n", "unit_p")  # gates contacted above and below the fingers, for less gate resistance
-JOINED = ("in", "vb")  # rails drawn on through every slice and tied together in the gaps between slices
+JOINED = ("in", "vb")
+IN_BUS_ROW = "switch_in_n"  # its in strips carry most of the signal and rise to a met3 bus that holds the port  # rails drawn on through every slice and tied together in the gaps between slices
 SHIELDED = {"g": {"in", "out"}, "en": {"out"}, "enb": {"out"}, "out": {"g"}}  # nets a line keeps off and away from
 
 # plan costs
@@ -40,6 +41,7 @@ NEAR_COST = 4
 EDGE_COST = 30  # per length of a line shielded from in that faces the gaps between slices with no line between
 END_COST = 2
 OUT_WIDTH = 0.6  # um, met4 out bus
+IN_BUS_WIDTH = 1.0  # um, met3 in bus
 
 DECAP_ROWS = (1, 2, 4, 8)  # tried in turn until the capacitor fits beside the control block
 STACK_PITCH = 3.0  # um between supply stacks on a rail
@@ -457,12 +459,29 @@ def draw_slice(name, sizing, plan, rows_y, taps):
         half = strap_height() / 2
         block.rect("met3", Box(min(xs + [g_x]) - half, y - half, max(xs + [g_x]) + half, y + half))
 
+    # in strips of the nfet switch up to the met3 bus, halfway up their contacts
+    index = next(index for index, row in enumerate(ROWS) if row[0] == IN_BUS_ROW)
+    row = ROWS[index]
+    if row[4] or "in" not in row[1:3]:
+        raise LayoutError(f"the in bus needs {IN_BUS_ROW} upright with in on a rail")
+    part = sizing[IN_BUS_ROW]
+    frame = row_frame(sizing, IN_BUS_ROW)
+    rises = "in" == up_net(row)
+    letter = plan.ups[IN_BUS_ROW] if rises else ("b" if plan.ups[IN_BUS_ROW] == "a" else "a")
+    nets = strip_nets(part.fingers)
+    licons, _ = devices.contact_regions(frame, row[5])["up" if rises else "down"]
+    in_y = snap(rows_y[IN_BUS_ROW] + (licons[0] + licons[-1]) / 2)
+    in_xs = [snap((plan.offsets[IN_BUS_ROW] + column) * plan.pitch) for column in strip_columns(IN_BUS_ROW, part.fingers + 2)
+             if nets[column] == letter]
+    for x in in_xs:
+        via_stack(block, "met1", "met3", x, in_y, along={"met1": "y", "met2": "y", "met3": "x"})
+
     # out up to its met4 bus
     x = lines["out"][0]
     seam = snap(sum(taps["well"]) / 2)
     via_stack(block, "met2", "met4", x, seam, along={"met2": "y", "met3": "x", "met4": "x"})
     rails = {(index, side): rail(index, side) for index in range(len(ROWS)) for side in ("bottom", "top")}
-    block.facts.update(lines=lines, rows=placed, rails=rails, out=(x, seam))
+    block.facts.update(lines=lines, rows=placed, rails=rails, out=(x, seam), in_stacks=(in_xs, in_y))
     return block
 
 
@@ -669,9 +688,10 @@ def supplies(top, well_ring, guard, control_at, loads, channel):
         if not stacks:
             raise LayoutError(f"no stack reaches the {net} {tie} rail")
         if tie != "bar0":
-            label(top, "met3", net, Box(rail.cx - LABEL_LENGTH / 2, rail.y0, rail.cx + LABEL_LENGTH / 2, rail.y1))
             rails[net] = rail
             continue
+        # the port sits on the strap that feeds the inverter's sources, so their current takes no detour
+        label(top, "met3", net, Box(rail.cx - LABEL_LENGTH / 2, rail.y0, rail.cx + LABEL_LENGTH / 2, rail.y1))
         low, high = min(rail.y0, rails[net].y0), max(rail.y1, rails[net].y1)
         west, east = ring.port("west").box, ring.port("east").box
         top.rect("met3", Box(west.x0, low, west.x0 + 2 * width, high))
@@ -754,6 +774,14 @@ def build(spec, sizing):
             if not extent(net)[0] < seams[target] < extent(net)[1]:
                 raise LayoutError(f"the {net} line passes no {target} tap bar")
             via1(top, snap(placement.dx + x), snap(sum(taps[SEAMS[seams[target] - 1]]) / 2))
+
+    # in bus over the nfet switches, with the port in its middle
+    in_xs, in_y = unit.facts["in_stacks"]
+    stacks = [snap(placement.dx + x) for placement in slices for x in in_xs]
+    for x in stacks:
+        channel.add(x, in_y, in_y, pad=True)
+    half = IN_BUS_WIDTH / 2
+    in_bus = top.rect("met3", Box(min(stacks) - half, in_y - half, max(stacks) + half, in_y + half))
 
     # in and vb tied across in the gaps between slices; the last gap, nearest the resistors, takes out up to them
     spots = {net: sorted(box.cy for box in boxes) for net, boxes in joined.items()}
@@ -845,7 +873,6 @@ def build(spec, sizing):
         top.rect("met1", Box(box.x1, box.y0, east.cx, box.y1))
     feed = group_at.box(parts["in"])
     in_rail = max(joined["in"], key=lambda box: box.cy)
-    low_in = min(joined["in"], key=lambda box: box.cy)
     x = channel.slide(snap(feed.x0 + line_width()), snap(feed.x1 - line_width()), in_rail.cy, feed.cy)
     if x is None:
         raise LayoutError("no room in the channel for the feedback resistor's in line")
@@ -867,7 +894,7 @@ def build(spec, sizing):
 
     # signal ports
     middle = snap((inner_x0 + inner_x1) / 2)
-    label(top, "met1", "in", Box(middle - LABEL_LENGTH / 2, low_in.y0, middle + LABEL_LENGTH / 2, low_in.y1))
+    label(top, "met3", "in", Box(middle - LABEL_LENGTH / 2, in_bus.y0, middle + LABEL_LENGTH / 2, in_bus.y1))
     label(top, "met4", "out", Box(middle - LABEL_LENGTH / 2, out_bus.y0, middle + LABEL_LENGTH / 2, out_bus.y1))
     for bit in bits:
         net = f"b{bit}"
