@@ -109,6 +109,7 @@ RULES = {
     "met4.enclose_via3": 0.065,
     "met4.enclose_via3_end": 0.065,
     "met4.area": 0.24,
+    "latchup.ptap_reach": 15.0,  # LU.2, n+ diffusion to a p+ tap contact centre; Magic grows the reach square
 }
 
 

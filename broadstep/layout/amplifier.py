@@ -1,6 +1,6 @@
 import math
 from dataclasses import dataclass
-from itertools import permutations, product
+from itertools import combinations, permutations, product
 from pathlib import Path
 
 import gdstk
@@ -495,16 +495,19 @@ def centroid_order(counts):
     return order
 
 
-def place_decap(top, sizing, cell, left, right, base, buses, channel):
-    """The MOS capacitor in as few rows as fit between left and right."""
+def place_decap(top, sizing, cell, left, right, base, buses, channel, floor, roof):
+    """The MOS capacitor in as few rows as fit between left and right, on base. floor is the y of the guard ring
+    contacts under it and roof the lowest that the guard ring's north side can be; tap strips are added where
+    these leave its diffusion out of latch-up reach."""
     for rows in DECAP_ROWS:
         if sizing.decap.fingers % rows == 0:
-            decap = devices.mos_capacitor(sizing.decap, rows, name=f"{cell}_decap")
-            box = decap.bbox()
+            box = devices.mos_capacitor(sizing.decap, rows).bbox()
             if left.x1 + rule("nwell.space_ndiff") + box.width < right:
                 break
     else:
         raise LayoutError("the MOS capacitor does not fit beside the control block")
+    decap = tapped_decap(sizing.decap, rows, base, floor, roof, f"{cell}_decap")
+    box = decap.bbox()
     at = top.place(decap, snap(left.x1 + rule("nwell.space_ndiff") - box.x0), snap(base - box.y0))
 
     # gate rails down to vb
@@ -533,6 +536,50 @@ def place_decap(top, sizing, cell, left, right, base, buses, channel):
     if not ties:
         raise LayoutError("no room to tie the capacitor's bulk to the guard ring")
     return at, bulks, ties
+
+
+def tapped_decap(device, rows, base, floor, roof, name):
+    """The capacitor with the fewest tap strips that keep every row within latch-up reach of a p+ contact, and of
+    those the one with the most margin. The guard ring's bar and north side span the capacitor, so only heights
+    count. Strips go between pairs only. One over the top pair leaves its psdm too close to the guard ring's, and
+    the bar under the capacitor is already close to the lowest pair."""
+    reach = rule("latchup.ptap_reach")
+    places = range(1, rows // 2)
+    best = None
+    for count in range(len(places) + 1):
+        for taps in combinations(places, count):
+            decap = devices.mos_capacitor(device, rows, taps, name)
+            box = decap.bbox()
+            shift = base - box.y0
+            north = guard_north(roof, box.moved(0, shift))
+            contacts = [floor, north + rings.tap_width() / 2, *(y + shift for y in decap.facts["contacts"])]
+            spans = [(diffusion.y0 + shift, diffusion.y1 + shift) for diffusion in decap.facts["diffusions"]]
+            margin = reach - farthest(spans, contacts)
+            if margin > -1e-6 and (best is None or margin > best[0] + 1e-6):
+                best = (margin, decap)
+        if best:
+            return best[1]
+    raise LayoutError(f"no tap strips keep the MOS capacitor's rows within {reach} um of a p+ tap contact")
+
+
+def farthest(spans, contacts):
+    """Greatest distance from a point of the spans (low, high) to the nearest of the contacts, on one axis."""
+    if not spans or not contacts:
+        raise LayoutError("the latch-up reach needs at least one span and one contact")
+    ordered = sorted(contacts)
+    worst = 0.0
+    for low, high in spans:
+        if high < low:
+            raise LayoutError(f"span ({low}, {high}) is turned inside out")
+        middles = [(below + above) / 2 for below, above in zip(ordered, ordered[1:])]
+        points = [low, high, *(middle for middle in middles if low < middle < high)]
+        worst = max(worst, max(min(abs(point - contact) for contact in ordered) for point in points))
+    return worst
+
+
+def guard_north(roof, decap_box):
+    """Inner edge of the guard ring's north side over the control block, the capacitor and the resistors."""
+    return snap(max(roof, decap_box.y1 + rule("poly.resistor_space")))
 
 
 def resistor_group(sizing, cell):
@@ -744,7 +791,11 @@ def build(spec, sizing):
     # capacitor beside the control block, resistors beside it; the guard ring makes room for them if need be
     group, parts = resistor_group(sizing, cell)
     box = group.bbox()
-    decap_at, bulks, ties = place_decap(top, sizing, cell, control_box, inner_x1 - box.width, base, buses, channel)
+    n_frame = control.facts["n_frames"][0]
+    roof = snap(max(base + control.facts["n_y"] + tap_above(n_frame, joined=True),
+                    max(control_box.y1, base + box.height) + rule("poly.resistor_space")))
+    decap_at, bulks, ties = place_decap(top, sizing, cell, control_box, inner_x1 - box.width, base, buses, channel,
+                                        snap(top_bar + tap / 2), roof)
     decap_box = decap_at.box(decap_at.block.bbox())
     group_at = top.place(group, snap(decap_box.x1 + rule("poly.resistor_space") - box.x0), snap(base - box.y0))
     group_box = group_at.box(box)
@@ -755,9 +806,7 @@ def build(spec, sizing):
         top.rect("met1", Box(inner_x0 + rule("met1.space"), buses[net] - bus / 2, inner_x1 - rule("met1.space"), buses[net] + bus / 2))
 
     # guard ring round everything
-    n_frame = control.facts["n_frames"][0]
-    north = snap(max(base + control.facts["n_y"] + tap_above(n_frame, joined=True),
-                     max(control_box.y1, decap_box.y1, group_box.y1) + rule("poly.resistor_space")))
+    north = guard_north(roof, decap_box)
     guard_inner = Box(inner_x0, taps["south"][1], inner_x1, north)
     guard = top.place(rings.tap_ring(f"{cell}_guard", guard_inner, "ptap", bars=[taps["ptap"], (top_bar, snap(top_bar + tap))]), 0, 0)
     for nfet in control.facts["nfets"]:

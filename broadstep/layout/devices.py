@@ -2,6 +2,7 @@ import math
 
 from .. import pdk
 from ..sizing import SOURCE_DRAIN_UM
+from . import rings
 from .geometry import Block, Box, LayoutError, ceil_grid, cut_row, rule, snap
 
 
@@ -247,22 +248,61 @@ def mosfet(device, up="a", pads=(), reach=None, rails=None, shares=None, name=No
 
 # MOS CAPACITOR
 
-def mos_capacitor(device, rows, name=None):
-    """Gate on port gate, every source and drain on port bulk. Rows come in pairs that share one bulk rail."""
+def mos_capacitor(device, rows, taps=(), name=None):
+    """Gate on port gate, every source and drain on port bulk. Rows come in pairs that share one bulk rail.
+
+    A p+ tap strip on port bulk lies between pair k and the pair over it for every k in taps. facts holds the
+    diffusion of every row and the y of every strip's contacts.
+    """
     if kind_of(device) != "nfet":
         raise LayoutError("the MOS capacitor is drawn as an nfet")
     if device.fingers % rows or rows > 1 and rows % 2:
         raise LayoutError(f"{device.fingers} fingers do not split into {rows} rows in pairs")
+    pairs = max(1, rows // 2)
+    for place in taps:
+        if place not in range(1, pairs):
+            raise LayoutError(f"a capacitor of {rows} rows has no tap strip place {place}")
     per_row = device.fingers // rows
     frame = MosFrame(device.width, device.length)
-    block = Block(name or f"moscap_w{tag(device.width)}_l{tag(device.length)}_m{device.fingers}")
+    tap = rings.tap_width()
+    marks = "".join(f"_t{place}" for place in sorted(taps))
+    block = Block(name or f"moscap_w{tag(device.width)}_l{tag(device.length)}_m{device.fingers}_r{rows}{marks}")
     npc_top = frame.bar_licon + rule("licon.size") + rule("npc.enclose_licon")
     height = snap(frame.pad[1] - frame.bottom_rail[0])
     gap = snap(max(rule("met1.space"), rule("npc.space") + 2 * max(0, npc_top - frame.pad[1])))
-    for row in range(rows):
-        base = -(row // 2) * snap(2 * height + gap)
-        draw_cap_row(block, frame, per_row, base, flip=row % 2 == 1)
+    pitch = snap(2 * height + gap)
+
+    # tap strips between pairs, each moving the pairs under it down by extra
+    edge = cap_tap_space(frame)
+    turn = 2 * frame.bottom_rail[0]  # a turned row maps y to base + turn - y
+    extra = snap(2 * edge + tap - turn - pitch)
+    diffusions, contacts = [], []
+
+    def strip(y):
+        box = Box(-frame.outer, y, frame.centre(per_row) + frame.outer, y + tap)
+        block.add_port("bulk", "met1", rings.tap_strip(block, box, "ptap"))
+        contacts.append(box.cy)
+
+    shift = 0.0
+    base = 0.0
+    for pair in range(pairs):
+        if pair in taps:
+            strip(snap(base + turn - edge - tap))
+            shift = snap(shift + extra)
+        base = snap(-pair * pitch - shift)
+        for row in range(min(rows, 2)):
+            diffusions.append(draw_cap_row(block, frame, per_row, base, flip=row == 1))
+    block.facts.update(diffusions=diffusions, contacts=contacts)
     return block
+
+
+def cap_tap_space(frame):
+    """Least height from the bottom of a capacitor row's diffusion to a tap strip over its gate side."""
+    inset = (rings.tap_width() - rule("licon.size")) / 2
+    return snap(max(frame.pad[1] + rule("met1.space"),
+                    frame.bar_licon + rule("licon.size") + max(rule("li.space"), rule("licon.poly_pdiff_space")),
+                    frame.poly_top + rule("poly.tap_space"),
+                    frame.npc_top + rule("licon.npc_space") - inset))
 
 
 class Mirror:
