@@ -1,6 +1,6 @@
 import math
 from dataclasses import dataclass
-from itertools import permutations, product
+from itertools import combinations, permutations, product
 from pathlib import Path
 
 import gdstk
@@ -40,6 +40,7 @@ BAR_COST = {"g": 10, "en": 1, "enb": 1}  # per track of gate bar beyond the devi
 NEAR_COST = 4
 EDGE_COST = 30  # per length of a line shielded from in that faces the gaps between slices with no line between
 END_COST = 2
+WIDEN_TRACKS = 3  # tracks a slice may grow by before the plan is given up
 OUT_WIDTH = 0.6  # um, met4 out bus
 IN_BUS_WIDTH = 1.0  # um, met3 in bus
 
@@ -122,7 +123,7 @@ class Planner:
     running beside them. Gate pads sit over falling strips or beyond the device, where the gate bar grows.
     """
 
-    def __init__(self, sizing):
+    def __init__(self, sizing, widen=0):
         self.names = [row[0] for row in ROWS]
         self.parts = {name: sizing[name] for name in self.names}
         frames = {name: row_frame(sizing, name) for name in self.names}
@@ -136,7 +137,7 @@ class Planner:
         margin = math.ceil((rings.tap_width() + rule("nwell.enclose_ntap") + rule("nwell.space_ptap")) / self.pitch - 1e-9)
         pfets = [name for name in self.names if kind_of(self.parts[name]) == "pfet"]
         nfets = [name for name in self.names if name not in pfets]
-        self.span = max(max(self.gates[name] for name in nfets), max(self.gates[name] for name in pfets) + 2 * margin)
+        self.span = max(max(self.gates[name] for name in nfets), max(self.gates[name] for name in pfets) + 2 * margin) + widen
         self.reach = {name: (margin, self.span - margin) if name in pfets else (0, self.span) for name in self.names}
         self.choices = {name: [(offset, up) for offset in range(self.reach[name][0], self.reach[name][1] - self.gates[name] + 1)
                                for up in "ab"] for name in self.names}
@@ -274,7 +275,14 @@ class Planner:
 
 
 def plan_slice(sizing):
-    return Planner(sizing).plan()
+    """The plan of the narrowest slice that connects. A gate contacted at both ends may need a track or two
+    beyond its device for the g line, which a narrow sizing does not leave."""
+    for widen in range(WIDEN_TRACKS + 1):
+        try:
+            return Planner(sizing, widen).plan()
+        except LayoutError:
+            if widen == WIDEN_TRACKS:
+                raise
 
 
 # ROW STACKING
@@ -582,16 +590,19 @@ def centroid_order(counts):
     return order
 
 
-def place_decap(top, sizing, cell, left, right, base, buses, channel):
-    """The MOS capacitor in as few rows as fit between left and right."""
+def place_decap(top, sizing, cell, left, right, base, buses, channel, floor, roof):
+    """The MOS capacitor in as few rows as fit between left and right, on base. floor is the y of the guard ring
+    contacts under it and roof the lowest that the guard ring's north side can be; tap strips are added where
+    these leave its diffusion out of latch-up reach."""
     for rows in DECAP_ROWS:
         if sizing.decap.fingers % rows == 0:
-            decap = devices.mos_capacitor(sizing.decap, rows, name=f"{cell}_decap")
-            box = decap.bbox()
+            box = devices.mos_capacitor(sizing.decap, rows).bbox()
             if left.x1 + rule("nwell.space_ndiff") + box.width < right:
                 break
     else:
         raise LayoutError("the MOS capacitor does not fit beside the control block")
+    decap = tapped_decap(sizing.decap, rows, base, floor, roof, f"{cell}_decap")
+    box = decap.bbox()
     at = top.place(decap, snap(left.x1 + rule("nwell.space_ndiff") - box.x0), snap(base - box.y0))
 
     # gate rails down to vb
@@ -620,6 +631,50 @@ def place_decap(top, sizing, cell, left, right, base, buses, channel):
     if not ties:
         raise LayoutError("no room to tie the capacitor's bulk to the guard ring")
     return at, bulks, ties
+
+
+def tapped_decap(device, rows, base, floor, roof, name):
+    """The capacitor with the fewest tap strips that keep every row within latch-up reach of a p+ contact, and of
+    those the one with the most margin. The guard ring's bar and north side span the capacitor, so only heights
+    count. Strips go between pairs only. One over the top pair leaves its psdm too close to the guard ring's, and
+    the bar under the capacitor is already close to the lowest pair."""
+    reach = rule("latchup.ptap_reach")
+    places = range(1, rows // 2)
+    best = None
+    for count in range(len(places) + 1):
+        for taps in combinations(places, count):
+            decap = devices.mos_capacitor(device, rows, taps, name)
+            box = decap.bbox()
+            shift = base - box.y0
+            north = guard_north(roof, box.moved(0, shift))
+            contacts = [floor, north + rings.tap_width() / 2, *(y + shift for y in decap.facts["contacts"])]
+            spans = [(diffusion.y0 + shift, diffusion.y1 + shift) for diffusion in decap.facts["diffusions"]]
+            margin = reach - farthest(spans, contacts)
+            if margin > -1e-6 and (best is None or margin > best[0] + 1e-6):
+                best = (margin, decap)
+        if best:
+            return best[1]
+    raise LayoutError(f"no tap strips keep the MOS capacitor's rows within {reach} um of a p+ tap contact")
+
+
+def farthest(spans, contacts):
+    """Greatest distance from a point of the spans (low, high) to the nearest of the contacts, on one axis."""
+    if not spans or not contacts:
+        raise LayoutError("the latch-up reach needs at least one span and one contact")
+    ordered = sorted(contacts)
+    worst = 0.0
+    for low, high in spans:
+        if high < low:
+            raise LayoutError(f"span ({low}, {high}) is turned inside out")
+        middles = [(below + above) / 2 for below, above in zip(ordered, ordered[1:])]
+        points = [low, high, *(middle for middle in middles if low < middle < high)]
+        worst = max(worst, max(min(abs(point - contact) for contact in ordered) for point in points))
+    return worst
+
+
+def guard_north(roof, decap_box):
+    """Inner edge of the guard ring's north side over the control block, the capacitor and the resistors."""
+    return snap(max(roof, decap_box.y1 + rule("poly.resistor_space")))
 
 
 def resistor_group(sizing, cell):
@@ -694,8 +749,9 @@ def supplies(top, well_ring, guard, control_at, loads, channel):
         label(top, "met3", net, Box(rail.cx - LABEL_LENGTH / 2, rail.y0, rail.cx + LABEL_LENGTH / 2, rail.y1))
         low, high = min(rail.y0, rails[net].y0), max(rail.y1, rails[net].y1)
         west, east = ring.port("west").box, ring.port("east").box
-        top.rect("met3", Box(west.x0, low, west.x0 + 2 * width, high))
-        top.rect("met3", Box(east.x1 - 2 * width, low, east.x1, high))
+        # the ties keep within the rings' own width where they can, clear of the in bus inside
+        top.rect("met3", Box(min(west.x0, west.x1 - width), low, west.x1, high))
+        top.rect("met3", Box(east.x0, low, max(east.x1, east.x0 + width), high))
 
     def branch(x, y):
         rail = rails["vdd"]
@@ -840,7 +896,11 @@ def build(spec, sizing):
     # capacitor beside the control block, resistors beside it; the guard ring makes room for them if need be
     group, parts = resistor_group(sizing, cell)
     box = group.bbox()
-    decap_at, bulks, ties = place_decap(top, sizing, cell, control_box, inner_x1 - box.width, base, buses, channel)
+    n_frame = control.facts["n_frames"][0]
+    roof = snap(max(base + control.facts["n_y"] + tap_above(n_frame, joined=True),
+                    max(control_box.y1, base + box.height) + rule("poly.resistor_space")))
+    decap_at, bulks, ties = place_decap(top, sizing, cell, control_box, inner_x1 - box.width, base, buses, channel,
+                                        snap(top_bar + tap / 2), roof)
     decap_box = decap_at.box(decap_at.block.bbox())
     group_at = top.place(group, snap(decap_box.x1 + rule("poly.resistor_space") - box.x0), snap(base - box.y0))
     group_box = group_at.box(box)
@@ -851,9 +911,7 @@ def build(spec, sizing):
         top.rect("met1", Box(inner_x0 + rule("met1.space"), buses[net] - bus / 2, inner_x1 - rule("met1.space"), buses[net] + bus / 2))
 
     # guard ring round everything
-    n_frame = control.facts["n_frames"][0]
-    north = snap(max(base + control.facts["n_y"] + tap_above(n_frame, joined=True),
-                     max(control_box.y1, decap_box.y1, group_box.y1) + rule("poly.resistor_space")))
+    north = guard_north(roof, decap_box)
     guard_inner = Box(inner_x0, taps["south"][1], inner_x1, north)
     guard = top.place(rings.tap_ring(f"{cell}_guard", guard_inner, "ptap", bars=[taps["ptap"], (top_bar, snap(top_bar + tap))]), 0, 0)
     for nfet in control.facts["nfets"]:
