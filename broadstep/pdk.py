@@ -1,3 +1,8 @@
+import os
+from pathlib import Path
+
+from .spec import PROCESSES
+
 GRID = 0.005  # um
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -133,3 +138,50 @@ def resistor_model(kind, width):
     if not any(abs(width - known) < 1e-9 for known in RESISTOR_WIDTHS):
         raise KitError(f"poly resistor width {width} um has no named model")
     return f"sky130_fd_pr__res_{kind}_{str(width).replace('.', 'p')}"
+
+
+# MODELS
+SPREAD_FILES = {"low": "low", "typ": "nom", "high": "high"}  # continuous/parameters_{res,cap}_*.spice
+SPREAD_RESCAP = {"low": "low", "typ": "typical", "high": "high"}  # rescap/res_*__cap_*.spice
+MISMATCH_OFF = ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
+
+
+def combined_models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set, so the sky130A models can't be found")
+    return Path(root, "sky130A", "libs.tech", "combined")
+
+
+def corner_models(process, res, cap, temp, params):
+    """ngspice lines that load the sky130A models at one corner, with mismatch off."""
+    if process not in PROCESSES:
+        raise KitError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
+    for name, spread in (("res", res), ("cap", cap)):
+        if spread not in SPREAD_FILES:
+            raise KitError(f"{name} {spread!r} is not one of {', '.join(SPREAD_FILES)}")
+    if (res == "typ") != (cap == "typ"):
+        raise KitError(f"the kit has no res {res} with cap {cap} models: res and cap are both typ, or each low or high")
+
+    rescap = f"rescap/res_{SPREAD_RESCAP[res]}__cap_{SPREAD_RESCAP[cap]}"
+    files = [
+        f"continuous/parameters_fet_{process}.spice",
+        f"continuous/parameters_res_{SPREAD_FILES[res]}.spice",
+        f"continuous/parameters_cap_{SPREAD_FILES[cap]}.spice",
+        *(f"continuous/models_{group}.spice" for group in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")),
+        f"corners/{process}.spice",
+        f"corners/{process}/specialized_cells.spice",
+        f"{rescap}.spice",
+        f"{rescap}__lin.spice",
+    ]
+    folder = combined_models()
+    for name in files:
+        if not (folder / name).is_file():
+            raise KitError(f"{folder / name} is missing, so PDK_ROOT does not hold the sky130A models")
+
+    lines = [MISMATCH_OFF, *(f".include {folder / name}" for name in files), f".temp {temp:g}"]
+    for name, value in params.items():
+        if not name.isidentifier():
+            raise KitError(f"parameter name {name!r} is not a valid ngspice name")
+        lines.append(f".param {name}={value:.10g}")
+    return lines
