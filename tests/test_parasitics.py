@@ -108,6 +108,7 @@ def test_shorting_every_net_drops_every_wire():
     (None, ["--netlist", "absent.spice"], "absent.spice: no such netlist"),
     ("two_nets.spice", [], "wire resistor Rw1 joins two nets, vdd and out"),
     ("bad_value.spice", [], "wire resistor Rw0 has no readable value, it has '2oo'"),
+    (None, ["--netlist", str(CASES / "quiet.sp")], "no .subckt tvws_rf_amp in this netlist"),
     (None, ["--nets", "in,nosuchnet"], "no net named 'nosuchnet'"),
     (None, ["--nets", ","], "--nets names no net"),
     (None, ["--corner", "nokit"], "no corner named 'nokit'"),
@@ -145,6 +146,12 @@ def test_missing_schematic_fails(tools, project, capsys):
     assert "tvws_rf_amp.spice: no such file (broadstep netlist writes it)" in capsys.readouterr().err
 
 
+def test_missing_ngspice_fails(tools, project, capsys, monkeypatch):
+    monkeypatch.setenv("PATH", "")
+    assert study() == 1
+    assert capsys.readouterr().err == "broadstep: ngspice is not on PATH\n"
+
+
 # SHARES
 def test_share_just_past_either_end():
     assert parasitics.share(1.25, 0.9499, 0.95, power=True) == pytest.approx(
@@ -157,6 +164,8 @@ def test_share_just_past_either_end():
 
 def test_share_of_no_loss_is_unknown():
     assert parasitics.share(18.37, 18.0, 18.37) is None
+    assert parasitics.share(18.37, 18.0, 18.37 * (1 + 0.9e-6)) is None
+    assert parasitics.share(18.37, 18.0, 18.37 * (1 + 1.1e-6)) < 0
 
 
 def rows(first, second):
