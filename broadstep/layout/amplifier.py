@@ -43,6 +43,7 @@ END_COST = 2
 WIDEN_TRACKS = 3  # tracks a slice may grow by before the plan is given up
 OUT_WIDTH = 0.6  # um, met4 out bus
 IN_BUS_WIDTH = 1.0  # um, met3 in bus
+SUPPLY_STRAP = 1.0  # um, met3 vdd and vss straps over the tap bars
 
 DECAP_ROWS = (1, 2, 4, 8)  # tried in turn until the capacitor fits beside the control block
 STACK_PITCH = 3.0  # um between supply stacks on a rail
@@ -351,6 +352,8 @@ def stack_rows(sizing):
             continue
         net = TAP_NETS[seam]
         start = y + side_above(below, lower[4], lower[2] == net)
+        if net and lower[0] in BOTH_ENDS:
+            start = max(start, y + bar_offset(below, lower[4]) + supply_clearance() - tap / 2)
         if seam == "well":
             start = max(start, y + below.width + rule("nwell.space_ndiff") + rule("nwell.enclose_ntap"))
             if lower[0] in BOTH_ENDS:
@@ -359,6 +362,9 @@ def stack_rows(sizing):
         rows_y[upper[0]] = snap(start + tap - side_below(above, upper[4], upper[1] == net))
         if seam == "well" and upper[0] in BOTH_ENDS:
             least = start + tap / 2 + strap_clearance() - strap_offset(above, upper[4])
+            rows_y[upper[0]] = snap(max(rows_y[upper[0]], least))
+        if net and upper[0] in BOTH_ENDS:
+            least = start + tap / 2 + supply_clearance() - bar_offset(above, upper[4])
             rows_y[upper[0]] = snap(max(rows_y[upper[0]], least))
     start = snap(rows_y[last[0]] + side_above(frames[last[0]], last[4], last[2] == "vdd"))
     taps["north"] = (start, snap(start + tap))
@@ -386,18 +392,45 @@ def strap_offset(frame, turned):
     return frame.bar_centre if turned else snap(frame.width - frame.bar_centre)
 
 
-def strap_columns(plan, sizing, index):
-    """Pads of a row's second gate bar: over every rising strip whose track carries no other net's line."""
+def bar_offset(frame, turned):
+    """Centre of the first gate bar's pads above the bottom of the row's diffusion, as placed."""
+    return snap(frame.width - frame.bar_centre) if turned else frame.bar_centre
+
+
+def supply_clearance():
+    """From the centre of a first gate bar's strap to the centre of the tap bar whose supply strap lies beside it."""
+    return snap(strap_height() / 2 + rule("met3.space") + supply_width() / 2)
+
+
+def strap_columns(plan, sizing, index, rises):
+    """Strap pads of a gate bar: over every strip that rises (second bar) or falls (first bar), inside the
+    device, where the track carries no other net's line. The first bar also has its pad on the g line, so it
+    may have none."""
     name = ROWS[index][0]
     fingers = sizing[name].fingers
     nets = strip_nets(fingers)
     offset = plan.offsets[name]
     others = {plan.tracks[line] for line in LINES if line != "g"}
     columns = [column for column in range(1, fingers + 2)
-               if nets[column] == plan.ups[name] and offset + column not in others]
-    if not columns:
+               if (nets[column] == plan.ups[name]) == rises and offset + column not in others]
+    if rises and not columns:
         raise LayoutError(f"no pad of {name}'s second gate bar clears the slice's lines")
     return tuple(columns)
+
+
+def gate_strap(block, placement, ports, x_line):
+    """A met3 strap over a row of gate pads, with a stack down to each and a via to the g line at x_line."""
+    ys = {placement.port(port).box.cy for port in ports}
+    if len(ys) != 1:
+        raise LayoutError(f"the gate pads {', '.join(ports)} of {placement.block.name} are not in one row")
+    y = ys.pop()
+    xs = [placement.port(port).box.cx for port in ports]
+    for x in xs:
+        via_stack(block, "met1", "met3", x, y, along={"met1": "x", "met2": "y", "met3": "x"})
+    if x_line not in xs:
+        via_stack(block, "met2", "met3", x_line, y, along={"met2": "y", "met3": "x"})
+    half = strap_height() / 2
+    block.rect("met3", Box(min(xs + [x_line]) - half, y - half, max(xs + [x_line]) + half, y + half))
 
 
 def rail_of(placement, plan, row, net):
@@ -411,14 +444,18 @@ def draw_slice(name, sizing, plan, rows_y, taps):
     """The devices, the rails that two rows share, the lines, and out's stack up to met4 over the well seam."""
     block = Block(name)
     placed = {}
-    low_pads = {}
+    straps = {}
     for index, row in enumerate(ROWS):
         device_name, turned, shares = row[0], row[4], row[5]
         part = sizing[device_name]
+        pads, low_pads = plan.pads[device_name], None
         if device_name in BOTH_ENDS:
-            low_pads[device_name] = strap_columns(plan, sizing, index)
-        device = devices.mosfet(part, plan.ups[device_name], pads=plan.pads[device_name], rails=plan.rails[device_name],
-                                shares=shares, name=f"{name}_{device_name}", low_pads=low_pads.get(device_name))
+            high = strap_columns(plan, sizing, index, rises=False)
+            low_pads = strap_columns(plan, sizing, index, rises=True)
+            pads = tuple(sorted({*pads, *high}))
+            straps[device_name] = ([f"gate@{column}" for column in high], [f"low@{column}" for column in low_pads])
+        device = devices.mosfet(part, plan.ups[device_name], pads=pads, rails=plan.rails[device_name],
+                                shares=shares, name=f"{name}_{device_name}", low_pads=low_pads)
         y = rows_y[device_name] + part.width if turned else rows_y[device_name]
         placed[device_name] = block.place(device, plan.offsets[device_name] * plan.pitch, y, flip=turned)
 
@@ -431,7 +468,7 @@ def draw_slice(name, sizing, plan, rows_y, taps):
     for index, seam in enumerate(SEAMS):
         if seam == "shared":
             low, high = rail(index, "top"), rail(index + 1, "bottom")
-            block.rect("met1", Box(min(low.x0, high.x0), low.y1, max(low.x1, high.x1), high.y0))
+            block.rect("met1", Box(min(low.x0, high.x0), min(low.y1, high.y0), max(low.x1, high.x1), max(low.y1, high.y0)))
             merged[index + 1, "bottom"] = (index, "top")
 
     lines = {}
@@ -451,21 +488,11 @@ def draw_slice(name, sizing, plan, rows_y, taps):
         vertical(block, x, min(points), high)
         lines[line] = (x, min(points), high)
 
-    # second gate bars: a met3 strap over each, down to every pad and to the g line
-    g_x = lines["g"][0]
-    for device_name, columns in low_pads.items():
-        device = placed[device_name]
-        ys = {device.port(f"low@{column}").box.cy for column in columns}
-        if len(ys) != 1:
-            raise LayoutError(f"the second gate bar of {device_name} has no pads in one row")
-        y = ys.pop()
-        xs = [snap(device.dx + column * plan.pitch) for column in columns]
-        for x in xs:
-            via_stack(block, "met1", "met3", x, y, along={"met1": "x", "met2": "y", "met3": "x"})
-        if g_x not in xs:
-            via_stack(block, "met2", "met3", g_x, y, along={"met2": "y", "met3": "x"})
-        half = strap_height() / 2
-        block.rect("met3", Box(min(xs + [g_x]) - half, y - half, max(xs + [g_x]) + half, y + half))
+    # both gate bars of a unit device strapped on met3 to their pads and to the g line
+    for device_name, bars in straps.items():
+        for ports in bars:
+            if ports:
+                gate_strap(block, placed[device_name], ports, lines["g"][0])
 
     # in strips of the nfet switch up to the met3 bus, halfway up their contacts
     index = next(index for index, row in enumerate(ROWS) if row[0] == IN_BUS_ROW)
@@ -728,9 +755,13 @@ def supplies(top, well_ring, guard, control_at, loads, channel):
     control block and the pull-up sections. Stacks go wherever the met2 lines leave room."""
     width = supply_width()
     rails = {}
+    # the tap-bar straps reach no further than their landings towards the units, whose gate straps lie there
+    spans = {"north": (width, width), "south": (width, width), "vdd bar0": (width / 2, SUPPLY_STRAP - width / 2),
+             "vss bar0": (SUPPLY_STRAP - width / 2, width / 2)}
     for net, ring, tie in (("vdd", well_ring, "north"), ("vss", guard, "south"), ("vdd", well_ring, "bar0"), ("vss", guard, "bar0")):
         box = ring.port(tie).box
-        rail = top.rect("met3", Box(box.x0, box.cy - width, box.x1, box.cy + width))
+        below, above = spans.get(f"{net} {tie}", spans.get(tie))
+        rail = top.rect("met3", Box(box.x0, box.cy - below, box.x1, box.cy + above))
         x, stacks = box.x0 + STACK_PITCH / 2, 0
         while True:
             x = channel.slide(x, box.x1 - STACK_PITCH / 2, box.cy, box.cy, pad=True)

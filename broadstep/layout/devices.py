@@ -61,8 +61,8 @@ class MosFrame:
         # mcons on each strip, kept clear of the gate pads
         mcon = rule("mcon.size")
         self.mcon_stop = snap(self.pad[0] - rule("met1.space") - rule("met1.enclose_mcon_end"))
-        start = snap(width - self.mcon_stop) if both else self.strip[0]
-        self.mcons = cut_row(start, self.mcon_stop, mcon, rule("mcon.space"))
+        self.mcon_start = snap(width - self.mcon_stop) if both else self.strip[0]
+        self.mcons = cut_row(self.mcon_start, self.mcon_stop, mcon, rule("mcon.space"))
         self.strip_metal = (snap(self.mcons[0] - mcon / 2 - rule("met1.enclose_mcon_end")),
                             snap(self.mcons[-1] + mcon / 2 + rule("met1.enclose_mcon_end")))
 
@@ -106,7 +106,7 @@ def draw_strip(block, frame, x, low_metal, high_metal, licons=None, li_low=None)
     block.rect("li1", Box(x - licon / 2, low if li_low is None else min(li_low, low), x + licon / 2, high))
     # at a split end the metal stays within the li1, clear of the other net's strap
     reach = mcon / 2 + rule("met1.enclose_mcon_end")
-    start = frame.strip[0] if licons[0] == frame.licons[0] else low + rule("met1.enclose_mcon_end")
+    start = frame.mcon_start if licons[0] == frame.licons[0] else max(frame.mcon_start, low + rule("met1.enclose_mcon_end"))
     stop = frame.mcon_stop if licons[-1] == frame.licons[-1] else min(high - rule("met1.enclose_mcon_end"), frame.mcon_stop)
     mcons = cut_row(start, stop, mcon, rule("mcon.space"))
     for y in mcons:
