@@ -3,8 +3,9 @@ VENV := .venv
 BIN := $(VENV)/bin
 DESIGN ?= tvws-rf-amp
 DESIGNS := tvws-rf-amp
+CORNER ?= tt
 
-.PHONY: all venv netlist layout build signoff test unit clean
+.PHONY: all venv netlist layout build signoff parasitics test unit clean
 .PHONY: $(addprefix build-,$(DESIGNS)) $(addprefix signoff-,$(DESIGNS))
 
 all: signoff
@@ -35,6 +36,11 @@ layout: $(VENV)/installed
 build: build-$(DESIGN)
 
 signoff: signoff-$(DESIGN)
+
+# WIRE RESISTANCE STUDY
+parasitics: build-$(DESIGN)
+	signoff extract signoff/$(DESIGN).toml
+	$(BIN)/broadstep parasitics specs/$(DESIGN).toml --corner $(CORNER)
 
 # TESTS
 unit: $(VENV)/installed

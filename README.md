@@ -27,13 +27,13 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | schematic and testbenches | `broadstep netlist specs/NAME.toml` | `build/NAME/CELL.spice`, `build/NAME/benches/` |
 | layout | `broadstep layout specs/NAME.toml` | `build/NAME/gds/CELL.gds` |
 | sign-off | `signoff run signoff/NAME.toml` | `build/signoff/NAME/report.json` |
-| wire resistance study | `broadstep parasitics specs/NAME.toml --corner tt` | `build/NAME/parasitics/CORNER/table.md` |
+| wire resistance study | `make parasitics DESIGN=NAME CORNER=tt` | `build/NAME/parasitics/CORNER/table.md` |
 
 The sizing of each design is committed in `designs/NAME/sizing.json` as whole finger counts, one finger width per device type, and resistor sections and lengths. The schematic and the layout are both drawn from it.
 
 While sizing, `signoff sim signoff/NAME.toml ac --schematic` runs the ac testbench on the schematic at every corner and on the mismatch samples in a few seconds.
 
-The wire resistance study reads the RC netlist that `signoff extract signoff/NAME.toml` writes to `build/extracted/CELL.spice` (or the one given with `--netlist`). It runs the ac testbench at one corner on the schematic, on the RC netlist, on a copy with every wire resistor shorted and on one copy per net with that net's wires shorted. The table gives the code 3 noise, gain and supply current of each run, and the share of the RC netlist's loss that each net accounts for. A run of the extracted netlist takes one to a few minutes of one core, so `--jobs` (the number of cores by default) sets how many run at once, and `--nets in,vdd` limits the study to a few nets.
+The wire resistance study (`broadstep parasitics specs/NAME.toml --corner tt`, which the make target calls after `signoff extract`) reads the RC netlist that `signoff extract signoff/NAME.toml` writes to `build/extracted/CELL.spice` (or the one given with `--netlist`). It runs the ac testbench at one corner on the schematic, on the RC netlist, on a copy with every wire resistor shorted and on one copy per net with that net's wires shorted. The table gives the code 3 noise, gain and supply current of each run, and the share of the RC netlist's loss that each net accounts for. A run of the extracted netlist takes one to a few minutes of one core, so `--jobs` (the number of cores by default) sets how many run at once, and `--nets in,vdd` limits the study to a few nets.
 
 ## Folders
 
