@@ -157,3 +157,24 @@ def test_gate_line_keeps_clear_of_in_and_out(design):
             column = track - plan.offsets[row]
             if 0 <= column < len(nets):
                 assert nets[column] not in ("in", "out"), row
+
+
+def cut_gaps(cell, layer):
+    """Least edge-to-edge distance between two cuts of a layer that sit side by side or end to end."""
+    boxes = [polygon.bounding_box() for polygon in polygons(cell, layer)]
+    least = float("inf")
+    for index, ((a0, b0), (a1, b1)) in enumerate(boxes):
+        for (c0, d0), (c1, d1) in boxes[index + 1:]:
+            dx, dy = max(c0 - a1, a0 - c1, 0), max(d0 - b1, b0 - d1, 0)
+            least = min(least, (dx * dx + dy * dy) ** 0.5)
+    return least
+
+
+def test_ring_cuts_keep_their_spacing_at_every_height():
+    # one mcon pitch of ring heights, on the grid, so that every end gap of the side strips comes up
+    crowded = []
+    for step in range(80):
+        height = round(3.0 + step * pdk.GRID, 3)
+        ring = rings.tap_ring("ring", amplifier.Box(0, 0, 4.0, height), "ptap", bars=[(1.2, 1.2 + rings.tap_width())])
+        crowded += [(layer, height) for layer in ("licon", "mcon") if cut_gaps(ring.cell, layer) < pdk.rule(f"{layer}.space") - 1e-6]
+    assert not crowded

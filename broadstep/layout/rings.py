@@ -16,12 +16,13 @@ def tap_strip(block, box, kind, metal=True):
     block.rect("tap", box)
     block.rect(KINDS[kind], box.grow(rule("implant.enclose_diff")))
     li = block.rect("li1", box)
-    inset = rule("licon.tap_enclose_end")
     along_x = box.width >= box.height
     low, high = (box.x0, box.x1) if along_x else (box.y0, box.y1)
     for cut in ("licon", "mcon") if metal else ("licon",):
-        size = rule(f"{cut}.size")
-        spots = cut_row(low + inset, high - inset, size, rule(f"{cut}.space"))
+        size, space = rule(f"{cut}.size"), rule(f"{cut}.space")
+        # a strip that ends on another one keeps its end cuts a cut spacing from the other strip's row
+        inset = snap(max(rule("licon.tap_enclose_end"), space - (tap_width() - size) / 2))
+        spots = cut_row(low + inset, high - inset, size, space)
         if not spots:
             raise LayoutError(f"the tap strip {box} is too short for a {cut}")
         for spot in spots:
