@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it and reported faults that they could show. A second review of the plan added two cases (R1 and R2 below), and the first extraction of the layout added one (E1). Each finding keeps its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it and reported faults that they could show. A second review of the plan added two cases (R1 and R2 below), and the extractions of the layout added three (E1 to E3). Each finding keeps its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,13 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - high
      - The switch to ``vb`` grew from 8 um nfet and 16 um pfet to 16 um and 32 um, and the ``vb`` decoupling capacitor from 2 pF to about 4 pF, so the disabled gates are held harder. The layout contacts the two sides of the switch from opposite ends and puts the nfet and pfet rows face to face, which cut the coupling to about 1.3 fF per unit and the ``out`` wiring to about 46 fF (capacitors of the netlist from ``signoff extract`` at commit 555e357, summed per net pair). The load went to 2.4 kOhm a side for gain at 698 MHz.
      - The step rows and gain_max_698 on the extracted netlist in CI.
+   * - E2
+     - The layout kept only 3.5 % of noise margin at ss_hot after extraction: 1.93 nV/rtHz at 698 MHz against 2 (``signoff sim signoff/tvws-rf-amp.toml ac --samples 0`` at commit 3f4a6aa). The RC netlist had 31 % more code 3 noise than the schematic at tt and 7.8 % less supply current, while the C-only extraction matched the schematic. Shorting one net's wires at a time (``broadstep parasitics`` at tt on the layout of commit 3f4a6aa) put 62 % of the added noise in the unit gate nets and 29 % in ``in``, and 86 % of the lost current in ``vdd`` and ``vss``.
+     - high
+     - The unit fingers are contacted at both ends, and both gate bars are strapped on met3 to the g line. The ``in`` port sits on a met3 bus over the nfet switches, and the ``vdd`` and ``vss`` ports on the straps over the tap bars that feed the sources. At commit e6c65d2 the noise at ss_hot is 1.784 nV/rtHz at 698 MHz (11 % of margin), 13 % over the schematic at tt and 7 to 8 % over it at ss_hot, and the current is 5.8 % and 3.3 % under it. The plan's 5 % and 3 % are not reached. With 4 um fingers the gate poly alone sets a floor above 5 % at tt, and 2 um nfet fingers came closer to their own schematic but gave more absolute noise and less gain at ss_hot, so the sizing stays. designs/tvws-rf-amp/README.md gives the figures and the study.
+     - ``make parasitics`` (``broadstep parasitics``) at tt and ss_hot, whose unit test checks the added noise of a 200 Ohm wire against sqrt(4kTR) within 2 %. The noise and current rows on the extracted netlist in CI.
+   * - E3
+     - A narrower sizing makes the decoupling capacitor fall back to eight rows, and the middle rows lie about 20 um from any p+ tap. Magic's full DRC then reports latch-up rule LU.2 (units of 2 nfet and 4 pfet fingers with switches of half the fingers, 24 markers). The committed sizing was clean.
+     - medium
+     - p+ tap strips tied to ``vss`` go between the capacitor's row pairs, as few as keep every point of its diffusion within 15 um of a tap. The capacitor keeps its fingers, width and length.
+     - ``tests/test_narrow_drc.py`` runs the kit's DRC through ``signoff run ... --only drc`` on that narrow sizing, kept in ``tests/cases/narrow``. ``tests/test_decap.py`` checks the reach and the choice of strips.

@@ -178,3 +178,25 @@ def test_ring_cuts_keep_their_spacing_at_every_height():
         ring = rings.tap_ring("ring", amplifier.Box(0, 0, 4.0, height), "ptap", bars=[(1.2, 1.2 + rings.tap_width())])
         crowded += [(layer, height) for layer in ("licon", "mcon") if cut_gaps(ring.cell, layer) < pdk.rule(f"{layer}.space") - 1e-6]
     assert not crowded
+
+
+def test_unit_fingers_contacted_at_both_ends(design):
+    read, sized, cells = design
+    for row in amplifier.BOTH_ENDS:
+        part = sized[row]
+        cell = cells[f"{read.cell}_unit_{row}"]
+        contacts = gdstk.boolean(polygons(cell, "licon"), polygons(cell, "poly"), "and")
+        frame = devices.MosFrame(part.width, part.length, both=True)
+        for finger in range(1, part.fingers + 1):
+            x = frame.gate(finger)
+            ends = {"above" if polygon.bounding_box()[0][1] > part.width else "below"
+                    for polygon in contacts if abs(polygon.points[:, 0].mean() - x) < 1e-6}
+            assert ends == {"above", "below"}, (row, finger, ends)
+
+
+def test_second_bar_pads_only_over_rising_strips():
+    part = sizing.Mos(pdk.NFET, 4.0, 0.15, 4)
+    assert devices.mosfet(part, "a", low_pads=(1, 3)).port("low@3")
+    for pads in ((2,), (0,), (6,)):
+        with pytest.raises(devices.LayoutError):
+            devices.mosfet(part, "a", low_pads=pads)

@@ -15,8 +15,7 @@ from .routing import SEARCH_STEP, Channel, bus_height, drop, line_end, line_widt
 # Bottom to top: device, bottom net, top net, gate net, turned over so that the gate bar lies below, and the
 # shares of the finger that the falling and the rising strips contact. The inverter sits in the middle so that
 # out stays short, and in only reaches the outer rows, where g meets it in the switches alone. Half-finger straps
-# add diffusion resistance that the extraction does not see; letting them overlap costs about 1.8 fF of in to g
-# per um, so they meet end to end.
+# add diffusion resistance, but letting them overlap costs about 1.8 fF of in to g per um, so they meet end to end.
 ROWS = (
     ("switch_in_n", "in", "g", "en", False, (0.5, 0.5)),
     ("switch_vb_n", "g", "vb", "enb", False, (0.5, 0.5)),
@@ -31,8 +30,8 @@ TAP_NETS = {"ptap": "vss", "ntap": "vdd", "well": None}
 LINES = ("g", "en", "enb", "out")  # met2 lines of the slice; out only bridges the well seam
 CHANNEL_LINES = ("en", "enb")  # run on up to the control buses
 BOTH_ENDS = ("unit_n", "unit_p")  # gates contacted above and below the fingers, for less gate resistance
-JOINED = ("in", "vb")
-IN_BUS_ROW = "switch_in_n"  # its in strips carry most of the signal and rise to a met3 bus that holds the port  # rails drawn on through every slice and tied together in the gaps between slices
+JOINED = ("in", "vb")  # rails drawn on through every slice and tied together in the gaps between slices
+IN_BUS_ROW = "switch_in_n"  # its in strips carry most of the signal and rise to a met3 bus that holds the port
 SHIELDED = {"g": {"in", "out"}, "en": {"out"}, "enb": {"out"}, "out": {"g"}}  # nets a line keeps off and away from
 
 # plan costs

@@ -199,8 +199,8 @@ def mosfet(device, up="a", pads=(), reach=None, rails=None, shares=None, name=No
 
     if not name:
         marks = [*pads, *(reach or ()), *(index for side in sorted(rails or {}) for index in rails[side]), *(shares or ())]
-        marks += ["low", *low_pads] if both else []
         name = f"{kind}_w{tag(device.width)}_l{tag(device.length)}_m{fingers}_{up}" + "".join(f"_{tag(mark)}".replace("-", "n") for mark in marks)
+        name += "_low" + "".join(f"_{index}" for index in low_pads) if both else ""
     block = Block(name)
     licon = rule("licon.size")
     diffusion = block.rect("diff", frame.diffusion(gates))

@@ -27,6 +27,66 @@ Worst case over the five corners and the 30 mismatch samples, from `signoff sim 
 | supply current | 6.03 mA | ff_cold | at most 8 mA |
 | flatness (stretch) | 1.87 dB | ss_hot | at most 1 dB |
 
+## Wire resistance
+
+Magic's RC extraction puts the resistance of every wire, contact and gate finger between the schematic's devices. On the first layout this added 31 % to the code 3 noise at tt and took 8 % of the supply current. We cut it in the layout generator and kept the sizing.
+
+| figure at code 3 | schematic | C only, before | RC, before | C only, after | RC, after |
+|---|---|---|---|---|---|
+| noise at 470 MHz, tt | 0.952 nV/rtHz | 0.953 | 1.248 | 0.953 | 1.074 |
+| noise at 698 MHz, tt | 0.921 nV/rtHz | 0.922 | 1.230 | 0.923 | 1.048 |
+| noise at 470 MHz, ss_hot | 1.651 nV/rtHz | 1.667 | 1.903 | 1.676 | 1.761 |
+| noise at 698 MHz, ss_hot | 1.655 nV/rtHz | 1.688 | 1.932 | 1.706 | 1.784 |
+| supply current, tt | 3.146 mA | 3.146 | 2.902 | 3.146 | 2.962 |
+| supply current, ss_hot | 1.705 mA | 1.705 | 1.629 | 1.705 | 1.648 |
+| gain at 698 MHz, ss_hot | 15.52 dB | 14.31 | 13.90 | 13.99 | 14.06 |
+
+The schematic column is the study's schematic run below, which matches `signoff sim signoff/tvws-rf-amp.toml ac --schematic`. The other columns come from `signoff sim signoff/tvws-rf-amp.toml ac --samples 0` (RC) and from the same command on a copy of the configuration that sets `parasitics = "c"` (C only), at commit 3f4a6aa (before) and at commit e6c65d2 (after). After the change the RC netlist is 13 % over the schematic's noise at tt and 7 % (470 MHz) to 8 % (698 MHz) over it at ss_hot, against 31 % and 15 to 17 % before. The supply current is 5.8 % under the schematic at tt and 3.3 % under it at ss_hot, against 7.8 % and 4.5 % before. The noise row at ss_hot now keeps 11 % of margin.
+
+The layout changed in four ways.
+
+- The fingers of the unit devices are contacted at both ends. A second gate bar runs along the far side of the fingers, and each bar has a met3 strap with a via stack at every pad column that no other line crosses, tied to the g line. Magic lumps the poly from the contact to the middle of each finger, so a 4 um finger contacted at one end extracts as about the contact (152 Ohm) and 2.2 um of 0.15 um poly (about 720 Ohm at 48.2 Ohm/sq, the values of the kit's Magic technology file). A single 4 um finger drawn on its own and extracted with sign-off's Magic settings gave 918 Ohm from its contact, and 466 Ohm with a bar at each end. That test layout is not kept in the project.
+- The `in` port sits on a met3 bus over the nfet switches to `in`, with a via stack on each of their `in` strips. It was at the middle of the top `in` rail, so the current of the nfet switches, which carry most of the signal, ran through the met2 ties between the slices.
+- The `vdd` and `vss` ports sit on the met3 straps over the tap bars that feed the inverter's sources, not on the rails over the rings. Those straps are 1 um tall and grow away from the units.
+- Rows move apart where a gate strap needs met3 spacing from a supply strap or from the `out` stack at the well seam.
+
+The study (`make parasitics`, which runs `broadstep parasitics specs/tvws-rf-amp.toml`) at commit e6c65d2 shorts one net's wire resistors at a time. The tables below keep the nets whose share reaches 1 % in a column. At tt the eight unit gate nets each hold about 9 % of the added noise.
+
+| tt | noise 470 MHz | noise 698 MHz | gain 698 MHz | current | noise share 470 MHz | current share | gain share 698 MHz |
+|---|---|---|---|---|---|---|---|
+| schematic | 0.952 | 0.921 | 18.37 dB | 3.146 mA | | | |
+| RC as extracted | 1.074 | 1.048 | 17.54 dB | 2.962 mA | | | |
+| every wire shorted | 0.952 | 0.922 | 18.02 dB | 3.146 mA | 99.8 % | 100.0 % | 58.6 % |
+| vdd shorted | 1.059 | 1.035 | 17.63 dB | 3.046 mA | 12.4 % | 45.5 % | 11.1 % |
+| one unit gate net shorted (each of eight) | 1.063 | 1.037 | 17.55 dB | 2.962 mA | 8.7 to 8.9 % | 0.0 % | 1.1 % |
+| in shorted | 1.065 | 1.038 | 17.56 dB | 2.962 mA | 7.8 % | 0.0 % | 2.2 % |
+| vss shorted | 1.065 | 1.038 | 17.80 dB | 3.034 mA | 7.4 % | 39.2 % | 31.8 % |
+| out shorted | 1.072 | 1.046 | 17.57 dB | 2.981 mA | 1.3 % | 10.5 % | 3.3 % |
+
+| ss_hot | noise 470 MHz | noise 698 MHz | gain 698 MHz | current | noise share 470 MHz | current share | gain share 698 MHz |
+|---|---|---|---|---|---|---|---|
+| schematic | 1.651 | 1.655 | 15.52 dB | 1.705 mA | | | |
+| RC as extracted | 1.761 | 1.784 | 14.06 dB | 1.648 mA | | | |
+| every wire shorted | 1.660 | 1.673 | 14.58 dB | 1.705 mA | 92.2 % | 100.0 % | 35.8 % |
+| vss shorted | 1.741 | 1.760 | 14.33 dB | 1.671 mA | 19.1 % | 40.4 % | 18.3 % |
+| one unit gate net shorted (each of eight) | 1.753 | 1.776 | 14.07 dB | 1.648 mA | 7.4 to 7.5 % | 0.0 % | 0.7 % |
+| in shorted | 1.754 | 1.775 | 14.09 dB | 1.648 mA | 7.1 % | 0.0 % | 1.8 % |
+| b3 shorted | 1.760 | 1.781 | 14.07 dB | 1.648 mA | 1.3 % | 0.0 % | 1.0 % |
+| out shorted | 1.761 | 1.784 | 14.07 dB | 1.654 mA | 0.5 % | 10.3 % | 0.4 % |
+| vdd shorted | 1.764 | 1.795 | 14.05 dB | 1.674 mA | -2.8 % | 46.5 % | -0.5 % |
+| vb shorted | 1.768 | 1.798 | 13.95 dB | 1.648 mA | -6.3 % | 0.1 % | -7.8 % |
+
+Noise is in nV/rtHz. Shares do not add up to 100 %, because the nets interact. At ss_hot, shorting `vdd` or `vb` alone raises the noise, and every wire shorted still leaves the C-only loss.
+
+### What is left
+
+The plan asks for the RC netlist within 5 % of the schematic's noise and 3 % of its current at tt and at ss_hot. Only the ss_hot current comes close. Two things hold the rest, and neither yields to wiring at this sizing.
+
+- The gate fingers. The eight gate nets hold 70 % of the added noise at tt. Half a 4 um finger is 13.3 squares of poly, 643 Ohm, so a finger contacted at both ends cannot extract below about 320 Ohm. With its two contacts and the poly between each bar and the diffusion it comes to about 435 Ohm by the same arithmetic, so only about a quarter of the gate resistance is left to win at this finger width.
+- The sources. Shorting `vdd` or `vss` gives back 85 % of the lost current between them. We estimated at low frequency on the RC netlist at commit e6c65d2, with each source terminal fed its finger's share of the transconductance, that about 70 % of the resistance of those nets lies in the resistors that join a source terminal to its strip (a short script, not kept in the project). A 4 um source strip has twelve contacts of 185 Ohm (n+) or 585 Ohm (p+), 15 or 49 Ohm in parallel, and Magic adds the diffusion between them. They are set by the 0.33 um source diffusion with one column of contacts.
+
+Narrower fingers cut the gate resistance with the square of the finger width, but the model gives a 2 um finger less current and more noise per um. We drew the nfets at 2 um and the pfets at 4 um from a copy of `sizing.json` at commit e6c65d2 (not committed). The RC netlist then came within 8.1 % of its own schematic at tt and 4.7 to 6.1 % at ss_hot, but its ss_hot noise was 1.814 and 1.840 nV/rtHz and its gain at 698 MHz 13.56 dB (`signoff sim signoff/tvws-rf-amp.toml ac --samples 0` on that copy), worse than the 4 um layout. The schematic of that copy had 1.732 and 1.734 nV/rtHz at ss_hot, and a schematic with 2 um fingers for both device types already has 1.766 nV/rtHz at 470 MHz at ss_hot (`signoff sim ... ac --schematic` on such a copy, netlist generator as at commit 3f4a6aa), more than the 4 um layout after extraction. We kept the 4 um fingers. Reaching 5 % at tt with them would take wider source diffusions with two contact columns and a gate model that sees the poly as distributed, which Magic's extraction does not.
+
 ## Extracted figures
 
 Code 3 gain, steps and supply current on the extracted netlist (R and C), from `signoff run signoff/tvws-rf-amp.toml` through `.ci/run` in a clean clone at commit 555e357. Each run writes the full table to `build/signoff/tvws-rf-amp/spec/table.md`.
