@@ -1,9 +1,8 @@
 import os
 from pathlib import Path
 
-from .spec import PROCESSES
-
 GRID = 0.005  # um
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"

@@ -3,8 +3,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .pdk import PROCESSES
+
 KITS = ("sky130",)
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 # UNITS
 UNITS = {
