@@ -50,7 +50,7 @@ The layout changed in four ways.
 - The `vdd` and `vss` ports sit on the met3 straps over the tap bars that feed the inverter's sources, not on the rails over the rings. Those straps are 1 um tall and grow away from the units.
 - Rows move apart where a gate strap needs met3 spacing from a supply strap or from the `out` stack at the well seam.
 
-The study (`make parasitics`, which runs `broadstep parasitics specs/tvws-rf-amp.toml`) at commit e6c65d2 shorts one net's wire resistors at a time. The tables below keep the nets whose share reaches 1 % in a column. At tt the eight unit gate nets each hold about 9 % of the added noise.
+The study (`make parasitics`, which runs `broadstep parasitics specs/tvws-rf-amp.toml`) at commit e6c65d2 shorts one net's wire resistors at a time. The tables below keep the nets whose share reaches 1 % in one of the columns shown, and leave out the share columns at 698 MHz. At tt the eight unit gate nets each hold about 9 % of the added noise.
 
 | tt | noise 470 MHz | noise 698 MHz | gain 698 MHz | current | noise share 470 MHz | current share | gain share 698 MHz |
 |---|---|---|---|---|---|---|---|
@@ -89,14 +89,14 @@ Narrower fingers cut the gate resistance with the square of the finger width, bu
 
 ## Extracted figures
 
-Code 3 gain, steps and supply current on the extracted netlist (R and C), from `signoff run signoff/tvws-rf-amp.toml` through `.ci/run` in a clean clone at commit 555e357. Each run writes the full table to `build/signoff/tvws-rf-amp/spec/table.md`.
+Code 3 gain, steps, supply current and noise on the extracted netlist (R and C), from `signoff run signoff/tvws-rf-amp.toml` through `.ci/run` in a clean clone at commit 710952b, whose layout is that of commit e6c65d2. Each run writes the full table to `build/signoff/tvws-rf-amp/spec/table.md`.
 
-| corner | gain 470 MHz | gain 698 MHz | steps 1, 2, 3 at 470 MHz | steps 1, 2, 3 at 698 MHz | current | noise 470 MHz |
-|---|---|---|---|---|---|---|
-| tt | 18.37 dB | 17.21 dB | 6.15, 6.22, 6.18 dB | 6.14, 6.19, 6.12 dB | 2.90 mA | 1.25 nV/rtHz |
-| ss_hot | 16.24 dB | 13.90 dB | 6.23, 6.21, 6.19 dB | 6.17, 6.13, 6.07 dB | 1.63 mA | 1.90 nV/rtHz |
-| ff_cold | 16.86 dB | 16.46 dB | 6.11, 6.18, 6.15 dB | 6.11, 6.17, 6.11 dB | 5.29 mA | 1.02 nV/rtHz |
-| sf | 18.18 dB | 17.04 dB | 6.12, 6.19, 6.16 dB | 6.10, 6.16, 6.09 dB | 2.62 mA | 1.23 nV/rtHz |
-| fs | 18.37 dB | 17.09 dB | 6.18, 6.23, 6.18 dB | 6.15, 6.18, 6.11 dB | 3.18 mA | 1.36 nV/rtHz |
+| corner | gain 470 MHz | gain 698 MHz | steps 1, 2, 3 at 470 MHz | steps 1, 2, 3 at 698 MHz | current | noise 470 MHz | noise 698 MHz |
+|---|---|---|---|---|---|---|---|
+| tt | 18.58 dB | 17.54 dB | 6.15, 6.25, 6.30 dB | 6.13, 6.23, 6.29 dB | 2.96 mA | 1.07 nV/rtHz | 1.05 nV/rtHz |
+| ss_hot | 16.37 dB | 14.06 dB | 6.19, 6.23, 6.30 dB | 6.12, 6.15, 6.19 dB | 1.65 mA | 1.76 nV/rtHz | 1.78 nV/rtHz |
+| ff_cold | 16.99 dB | 16.67 dB | 6.11, 6.20, 6.22 dB | 6.10, 6.20, 6.22 dB | 5.46 mA | 0.85 nV/rtHz | 0.81 nV/rtHz |
+| sf | 18.38 dB | 17.34 dB | 6.11, 6.22, 6.26 dB | 6.10, 6.20, 6.24 dB | 2.67 mA | 1.05 nV/rtHz | 1.02 nV/rtHz |
+| fs | 18.56 dB | 17.37 dB | 6.16, 6.25, 6.30 dB | 6.13, 6.21, 6.26 dB | 3.24 mA | 1.20 nV/rtHz | 1.19 nV/rtHz |
 
-The 30 mismatch samples at tt gave steps from 5.93 to 6.45 dB, reverse isolation was at least 40.6 dB, and the stretch flatness reached 2.34 dB at ss_hot. The noise at ss_hot rose from 1.65 nV/rtHz on the schematic to 1.93 nV/rtHz at 698 MHz after extraction, so that row keeps only 3.5 % of margin. The supply current came out about 12 % below the schematic at ff_cold. Neither difference has been traced to its wires yet.
+The 30 mismatch samples at tt gave steps from 5.93 to 6.56 dB, reverse isolation was at least 39.5 dB (ss_hot), and the stretch flatness reached 2.31 dB at ss_hot. The extracted block measures 3,558 um2. The IIP3 row is not measured yet. The supply current at ff_cold is 9.5 % under the schematic's 6.03 mA, and the wire resistance section above covers where that goes at tt and ss_hot.
