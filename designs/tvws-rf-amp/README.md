@@ -50,7 +50,7 @@ The layout changed in four ways.
 - The `vdd` and `vss` ports sit on the met3 straps over the tap bars that feed the inverter's sources, not on the rails over the rings. Those straps are 1 um tall and grow away from the units.
 - Rows move apart where a gate strap needs met3 spacing from a supply strap or from the `out` stack at the well seam.
 
-The study (`make parasitics`, which runs `broadstep parasitics specs/tvws-rf-amp.toml`) at commit e6c65d2 shorts one net's wire resistors at a time. The tables below keep the nets whose share reaches 1 % in one of the columns shown, and leave out the share columns at 698 MHz. At tt the eight unit gate nets each hold about 9 % of the added noise.
+The study (`make parasitics`, which runs `broadstep parasitics specs/tvws-rf-amp.toml`) at commit e6c65d2 shorts one net's wire resistors at a time. The tables below show one of the study's two noise share columns and one of its two gain share columns, and keep the nets whose share reaches 1 % in one of them or in the current share. At tt the eight unit gate nets each hold about 9 % of the added noise.
 
 | tt | noise 470 MHz | noise 698 MHz | gain 698 MHz | current | noise share 470 MHz | current share | gain share 698 MHz |
 |---|---|---|---|---|---|---|---|
