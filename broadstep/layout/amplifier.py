@@ -56,8 +56,7 @@ def row_frame(sizing, name):
 
 
 def strip_columns(name, gates):
-    """Diffusion indices that carry a strip with metal: the outer sides too where the gate has two bars."""
-    return range(0, gates + 1) if name in BOTH_ENDS else range(1, gates)
+    return devices.strip_indices(gates, name in BOTH_ENDS)
 
 
 def rising(device, up):

@@ -32,7 +32,6 @@ class MosFrame:
     def __init__(self, width, length, both=False):
         self.width = width
         self.length = length
-        self.both = both
         self.source_drain = SOURCE_DRAIN_UM
         if length < rule("poly.width") - 1e-9:
             raise LayoutError(f"a gate {length} um long is below the poly width rule")
@@ -147,6 +146,11 @@ def gate_pad(block, frame, x, low=False):
 
 # TRANSISTOR
 
+def strip_indices(gates, both):
+    """Diffusions that carry a contacted strip with metal: the dummies' outer sides too where the gate has two bars."""
+    return range(0, gates + 1) if both else range(1, gates)
+
+
 def strip_nets(fingers):
     """Net letter of each diffusion: a, b alternating from diffusion 1, each outer side on its neighbour's."""
     nets = ["a"] + ["a" if (index - 1) % 2 == 0 else "b" for index in range(1, fingers + 2)]
@@ -188,7 +192,7 @@ def mosfet(device, up="a", pads=(), reach=None, rails=None, shares=None, name=No
     nets = strip_nets(fingers)
     if up not in ("a", "b"):
         raise LayoutError(f"up must be a or b, not {up!r}")
-    strips = range(0, gates + 1) if both else range(1, gates)
+    strips = strip_indices(gates, both)
     rising = {index for index in strips if nets[index] == up}
     for index in pads:
         if index in rising:
