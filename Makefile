@@ -4,9 +4,10 @@ BIN := $(VENV)/bin
 DESIGN ?= tvws-rf-amp
 DESIGNS := tvws-rf-amp
 CORNER ?= tt
+SAMPLES ?= 20
 
-.PHONY: all venv netlist layout build signoff parasitics test unit clean
-.PHONY: $(addprefix build-,$(DESIGNS)) $(addprefix signoff-,$(DESIGNS))
+.PHONY: all venv tables table-check tables-benchmark netlist layout build signoff parasitics test unit clean
+.PHONY: $(addprefix build-,$(DESIGNS)) $(addprefix signoff-,$(DESIGNS)) $(addprefix table-check-,$(DESIGNS))
 
 all: signoff
 
@@ -18,6 +19,23 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 venv: $(VENV)/installed
+
+# DEVICE TABLES
+TABLE_SOURCES := broadstep/tables.py broadstep/templates/tables.sp.j2 broadstep/pdk.py
+
+build/tables/built: specs/$(DESIGN).toml $(TABLE_SOURCES) $(VENV)/installed
+	$(BIN)/broadstep tables specs/$(DESIGN).toml
+	touch $@
+
+tables: build/tables/built
+
+$(addprefix table-check-,$(DESIGNS)): table-check-%: tables
+	$(BIN)/broadstep table-check specs/$*.toml
+
+table-check: table-check-$(DESIGN)
+
+tables-benchmark: $(VENV)/installed
+	$(BIN)/broadstep tables-benchmark specs/$(DESIGN).toml --corner $(CORNER) --samples $(SAMPLES)
 
 # ONE DESIGN
 $(addprefix build-,$(DESIGNS)): build-%: $(VENV)/installed
@@ -43,11 +61,12 @@ parasitics: build-$(DESIGN)
 	$(BIN)/broadstep parasitics specs/$(DESIGN).toml --corner $(CORNER)
 
 # TESTS
-unit: $(VENV)/installed
+unit: tables
 	$(BIN)/pytest -q
 
 test: unit
 	@status=0; for design in $(DESIGNS); do \
+		$(MAKE) --no-print-directory table-check-$$design || status=1; \
 		$(MAKE) --no-print-directory signoff-$$design || status=1; \
 	done; exit $$status
 

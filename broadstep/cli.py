@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import netlist, parasitics, pdk, sizing, spec
+from . import lookup, netlist, parasitics, pdk, sizing, spec, spice, tables
 
 ROOT = Path.cwd()
 
@@ -55,8 +55,44 @@ def command_parasitics(arguments):
     print(text, end="")
 
 
+def _corners(specification, names):
+    known = [corner.name for corner in specification.corners]
+    for name in names or ():
+        if name not in known:
+            raise spec.SpecError(f"no corner named {name!r}, the corners are {', '.join(known)}")
+    return names or None
+
+
+def command_tables(arguments):
+    specification = spec.load(arguments.spec)
+    for place in tables.build(specification, jobs=arguments.jobs, names=_corners(specification, arguments.corner)):
+        print(f"wrote {place}")
+
+
+def command_table_check(arguments):
+    from .checks import tables as table_check
+
+    specification, sized = _design(arguments)
+    folder = Path("build", specification.name, "table-check")
+    rows, text = table_check.check(specification, sized, tables.FOLDER, folder, arguments.jobs)
+    print(text, end="")
+    print(f"wrote {folder / 'report.md'}")
+    return 0 if all(row.passed for row in rows) else 1
+
+
+def command_tables_benchmark(arguments):
+    specification = spec.load(arguments.spec)
+    name = _corners(specification, [arguments.corner])[0]
+    corner = next(corner for corner in specification.corners if corner.name == name)
+    found = tables.benchmark(corner, arguments.samples)
+    print(f"{found['corner']}: {found['points']} bias points in one run took {1e3 * found['batch_s']:.3f} ms of CPU "
+          f"a point, and {found['samples']} points with a model load each took {1e3 * found['single_s']:.0f} ms a "
+          f"point, a ratio of {found['ratio']:.0f}")
+
+
 COMMANDS = {"check": command_check, "netlist": command_netlist, "layout": command_layout,
-            "parasitics": command_parasitics}
+            "parasitics": command_parasitics, "tables": command_tables, "table-check": command_table_check,
+            "tables-benchmark": command_tables_benchmark}
 
 
 def main(argv=None):
@@ -70,13 +106,25 @@ def main(argv=None):
     study.add_argument("--netlist", type=Path, help="RC netlist, build/extracted/CELL.spice by default")
     study.add_argument("--nets", help="comma-separated nets, every net with wire resistors by default")
     study.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
+    table = commands.add_parser("tables", help="gm/ID, gain and capacitance tables at every corner")
+    table.add_argument("spec", help="specification file whose corners are swept")
+    table.add_argument("--corner", action="append", help="build this corner only, may be given again")
+    table.add_argument("--jobs", type=int, help="parallel ngspice runs, one a corner by default")
+    checked = commands.add_parser("table-check", help="tables against a separate ngspice run at the unit's bias")
+    checked.add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
+    checked.add_argument("--jobs", type=int, help="parallel ngspice runs, one a corner by default")
+    timed = commands.add_parser("tables-benchmark", help="CPU time of one model load a corner against one a point")
+    timed.add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
+    timed.add_argument("--corner", default="tt")
+    timed.add_argument("--samples", type=int, default=20, help="bias points run one by one")
     arguments = parser.parse_args(argv)
     try:
-        COMMANDS[arguments.command](arguments)
-    except (spec.SpecError, sizing.SizingError, pdk.KitError, parasitics.StudyError) as error:
+        status = COMMANDS[arguments.command](arguments)
+    except (spec.SpecError, sizing.SizingError, pdk.KitError, parasitics.StudyError, spice.SpiceError,
+            lookup.TableError) as error:
         print(f"broadstep: {error}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

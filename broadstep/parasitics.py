@@ -1,17 +1,12 @@
 import math
-import os
-import re
 import shutil
-import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset numdgt=10\n"
-FIGURE = re.compile(r"\s*(\w+) = (\S+)\s*")
-ERROR = re.compile(r"^\s*(error|fatal)\b|unknown subckt|could not find|unable to find|no such file|singular matrix|"
-                   r"timestep too small|aborted|is not a valid", re.IGNORECASE)
+from . import spice
+
 RELATIVE_EQUAL = 1e-6  # echo prints six digits, so figures closer than this are the same figure
 
 
@@ -127,39 +122,9 @@ def deck(title, models, bench):
     return "\n".join(header) + "\n" + body
 
 
-def figures(log, wanted, where):
-    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
-    if errors:
-        raise StudyError(f"{where}: ngspice reports {errors[0]!r}")
-    found = {}
-    for line in log.splitlines():
-        match = FIGURE.fullmatch(line)
-        if not match:
-            continue
-        if match[1] in found:
-            raise StudyError(f"{where}: {match[1]} is printed twice")
-        try:
-            found[match[1]] = float(match[2])
-        except ValueError:
-            found[match[1]] = math.nan
-    for name in wanted:
-        if name not in found:
-            raise StudyError(f"{where}: the bench printed no {name}")
-        if not math.isfinite(found[name]):
-            raise StudyError(f"{where}: {name} is not a finite number")
-    return found
-
-
 def simulate(folder, wanted):
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "OMP_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    where = f"{folder / 'run.log'}"
-    if done.returncode:
-        errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
-        raise StudyError(f"{where}: ngspice ended with status {done.returncode}" + (f" ({errors[0]})" if errors else ""))
-    return figures(log, wanted, where)
+    log = spice.run(folder)
+    return spice.figures(log, wanted, folder / "run.log")
 
 
 def run_all(folders, wanted, jobs):
@@ -171,7 +136,7 @@ def run_all(folders, wanted, jobs):
             return None
         try:
             return simulate(folder, wanted)
-        except StudyError:
+        except spice.SpiceError:
             failed.set()
             raise
 
@@ -288,7 +253,7 @@ def study(spec, corner, models, schematic, netlist, bench, folder, nets=None, jo
         place = folder / name
         place.mkdir(parents=True)
         (place / "cell.spice").write_text(text)
-        (place / ".spiceinit").write_text(SPICEINIT)
+        (place / ".spiceinit").write_text(spice.SPICEINIT)
         (place / "run.sp").write_text(deck(f"{spec.cell} wire resistance study, {name} at {corner}", models, inputs[bench]))
 
     names = Names.of(spec)

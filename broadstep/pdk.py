@@ -6,6 +6,7 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
+FINGER_WIDTH = {"nfet": 4.0, "pfet": 4.0}  # um, units, switches and replica alike, inside the 3 to 5 um model bin
 RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)  # Magic names these, others extract as the plain model
 RESISTOR_SHEET = {"high_po": 325.0, "xhigh_po": 2000.0}  # Ohm/sq nominal
 MAGIC_LENGTH_EXTRA = 0.16  # Magic reports l as the drawn body plus this

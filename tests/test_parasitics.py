@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from broadstep import netlist, parasitics, pdk, spec
+from broadstep import netlist, parasitics, pdk, spec, spice
 from broadstep.cli import main
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,7 +46,7 @@ def study(*options):
 
 def logged(folder):
     wanted = ["noise_470_nv", "noise_698_nv", "idd_c3_ma"]
-    return parasitics.figures((folder / "run.log").read_text(), wanted, folder)
+    return spice.figures((folder / "run.log").read_text(), wanted, folder)
 
 
 # HAND CALCULATION

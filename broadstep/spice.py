@@ -1,0 +1,114 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset numdgt=10\n"
+FIGURE = re.compile(r"\s*(\w+) = (\S+)\s*")
+ERROR = re.compile(r"^\s*(error|fatal)\b|unknown subckt|could not find|unable to find|no such file|singular matrix|"
+                   r"timestep too small|aborted|is not a valid", re.IGNORECASE)
+
+
+class SpiceError(Exception):
+    pass
+
+
+def prepare(folder, deck):
+    """Empty run folder holding the deck as run.sp and a one-thread .spiceinit."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.sp").write_text(deck)
+    return folder
+
+
+def run(folder):
+    """Run run.sp in its folder, keep the log as run.log and return it."""
+    if not shutil.which("ngspice"):
+        raise SpiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "OMP_NUM_THREADS": "1"})
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
+    if done.returncode:
+        raise SpiceError(f"{folder / 'run.log'}: ngspice ended with status {done.returncode}"
+                         + (f" ({errors[0]})" if errors else ""))
+    if errors:
+        raise SpiceError(f"{folder / 'run.log'}: ngspice reports {errors[0]!r}")
+    return log
+
+
+def figures(log, wanted, where):
+    """Figures printed as 'name = value', each once and finite."""
+    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
+    if errors:
+        raise SpiceError(f"{where}: ngspice reports {errors[0]!r}")
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.fullmatch(line)
+        if not match:
+            continue
+        if match[1] in found:
+            raise SpiceError(f"{where}: {match[1]} is printed twice")
+        try:
+            found[match[1]] = float(match[2])
+        except ValueError:
+            found[match[1]] = math.nan
+    for name in wanted:
+        if name not in found:
+            raise SpiceError(f"{where}: the bench printed no {name}")
+        if not math.isfinite(found[name]):
+            raise SpiceError(f"{where}: {name} is not a finite number")
+    return found
+
+
+# RAW FILES
+def read_raw(path):
+    """Vectors of a binary ngspice raw file with real data, by name."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except FileNotFoundError:
+        raise SpiceError(f"{path}: no such raw file") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SpiceError(f"{path}: not a binary ngspice raw file")
+    header = data[:marker].decode("ascii", "replace").splitlines()
+    fields, names, listing = {}, [], False
+    for line in header:
+        if listing:
+            words = line.split()
+            if len(words) < 3 or not words[0].isdigit() or int(words[0]) != len(names):
+                raise SpiceError(f"{path}: unreadable variable line {line!r}")
+            name = words[1]
+            # ngspice writes a device's current or voltage parameter as i(@...) or v(@...)
+            if name[:3] in ("i(@", "v(@") and name.endswith(")"):
+                name = name[2:-1]
+            names.append(name)
+        elif line.startswith("Variables:"):
+            listing = True
+        elif ":" in line:
+            key, value = line.split(":", 1)
+            fields[key.strip()] = value.strip()
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise SpiceError(f"{path}: the header gives no variable or point count") from None
+    if fields.get("Flags") != "real":
+        raise SpiceError(f"{path}: holds {fields.get('Flags')!r} data, only real data is read")
+    if len(names) != count:
+        raise SpiceError(f"{path}: lists {len(names)} variables, the header says {count}")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise SpiceError(f"{path}: holds {len(body)} bytes of data, {count} variables at {points} points need "
+                         f"{8 * count * points}")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    return {name: values[:, index].copy() for index, name in enumerate(names)}

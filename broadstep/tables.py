@@ -1,0 +1,272 @@
+import json
+import math
+import resource
+import shutil
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import pdk, spice
+from .lookup import DEVICES, HEADER, QUANTITIES, RATIOS, TableError
+from .render import render
+from .sizing import Mos
+
+LENGTHS = (0.15, 0.18, 0.25, 0.5, 1.0)  # um
+STEPS = {"vgs": 0.025, "vds": 0.05, "vsb": 0.1}  # V, the widest step of each axis
+MODELS = {"nfet": pdk.NFET, "pfet": pdk.PFET}
+SAVED = ("id", "gm", "gds", "gmbs", "vth", "vgs", "vds", "cgg", "cgs", "cgd", "cdd", "cds", "cgso", "cgdo", "cgbo",
+         "capbd")
+SERIES_SPREAD = 1e-3  # relative, the kit's source and drain resistance must not move with bias
+CONDUCTING = 1e-6  # A/um, currents that drop enough across the series resistance to measure it
+FOLDER = Path("build", "tables")
+
+
+def axis(vdd, step):
+    """0 to vdd in equal steps no wider than `step`."""
+    count = math.ceil(round(vdd / step, 9))
+    return [round(vdd * index / count, 9) for index in range(count + 1)]
+
+
+def devices():
+    found = []
+    for kind in DEVICES:
+        width = pdk.FINGER_WIDTH[kind]
+        junction = Mos(MODELS[kind], width, LENGTHS[0], 1).junction()
+        for index, length in enumerate(LENGTHS):
+            found.append({"kind": kind, "instance": f"x{kind[0]}{index}", "model": MODELS[kind], "width": width,
+                          "length": length, "ad": junction["ad"], "pd": junction["pd"]})
+    return found
+
+
+def vector(device, name):
+    return f"@m.{device['instance']}.m{device['model']}[{name}]"
+
+
+def sweep(values):
+    return {"start": values[0], "stop": values[-1], "step": values[1] - values[0] if len(values) > 1 else STEPS["vgs"]}
+
+
+def deck(corner, models, vgs=None, vds=None, vsb=None):
+    """The corner's whole grid, or the points given."""
+    vgs = vgs or axis(corner.vdd, STEPS["vgs"])
+    vds = vds or axis(corner.vdd, STEPS["vds"])
+    vsb = vsb or axis(corner.vdd, STEPS["vsb"])
+    return render("tables.sp.j2", corner=corner.name, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
+                  models=models, devices=devices(), saved=SAVED, vgs=sweep(vgs), vds=sweep(vds), vsb_axis=vsb)
+
+
+# CONVERSION
+def series(raw, axes, width):
+    """Source and drain resistance of each length, from the drop between the bias and the model's own VGS and VDS.
+
+    The kit's models put the diffusion resistance outside the BSIM4 core, so the model's gm, gds and gmb are
+    those of the core and must be brought to the terminals.
+    """
+    vgs = np.array(axes["vgs"])[:, None, None]
+    vds = np.array(axes["vds"])[None, :, None]
+    source, drain = [], []
+    for index, length in enumerate(axes["length"]):
+        current = raw["id"][index]
+        conducting = current / width > CONDUCTING
+        if not conducting.any():
+            raise TableError(f"L = {length:g} um: no point carries {CONDUCTING:g} A/um, so the series "
+                             f"resistance can't be measured")
+        found = []
+        for applied, inside in ((vgs, raw["vgs"][index]), (vds, raw["vds"][index])):
+            ohms = ((applied - inside)[conducting]) / current[conducting]
+            middle = float(np.median(ohms))
+            if np.abs(ohms - middle).max() > SERIES_SPREAD * abs(middle) + 1e-3:
+                raise TableError(f"L = {length:g} um: the series resistance moves with bias "
+                                 f"({ohms.min():.4g} to {ohms.max():.4g} Ohm)")
+            found.append(middle)
+        source.append(found[0])
+        drain.append(found[1] - found[0])
+    return np.array(source), np.array(drain)
+
+
+def quantities(raw, width, source, drain):
+    """Table quantities at the terminals at low frequency, with textbook signs and totals.
+
+    BSIM4 reports a pfet's current and threshold as magnitudes already, like the nfet's. ngspice gives the
+    intrinsic charge derivatives dQi/dVj of the core and the overlap and junction capacitances apart.
+    """
+    rs, rd = source[:, None, None, None], drain[:, None, None, None]
+    gm, gds, gmb = raw["gm"], raw["gds"], raw["gmbs"]
+    divisor = 1 + (gm + gmb) * rs + gds * (rs + rd)
+    gm_t, gds_t, gmb_t = gm / divisor, gds / divisor, gmb / divisor
+
+    # CHARGE DERIVATIVES OF THE CORE
+    gate_gate = raw["cgg"] + raw["cgso"] + raw["cgdo"] + raw["cgbo"]
+    gate_drain = raw["cgd"] - raw["cgdo"]
+    gate_source = raw["cgs"] - raw["cgso"]
+    drain_drain = raw["cdd"] + raw["cgdo"] + raw["capbd"]
+    drain_source = raw["cds"]
+
+    # TERMINAL CAPACITANCES, each terminal driven in turn
+    cgg = gate_gate - gate_drain * rd * gm_t + gate_source * rs * gm_t
+    cgd = -(gate_drain * (1 - rd * gds_t) + gate_source * rs * gds_t)
+    cdd = drain_drain * (1 - rd * gds_t) + drain_source * rs * gds_t
+    pulled = (gm + gds + gmb) / divisor
+    cgs = -(gate_source * (1 - rs * pulled) + gate_drain * rd * pulled)
+
+    found = {
+        "id_w": raw["id"] / width,
+        "gm_w": gm_t / width,
+        "gds_w": gds_t / width,
+        "gmb_w": gmb_t / width,
+        "vth": raw["vth"],
+        "cgg_w": cgg / width,
+        "cgs_w": cgs / width,
+        "cgd_w": cgd / width,
+        "cdd_w": cdd / width,
+        "ft": gm_t / (2 * math.pi * cgg),
+    }
+    saturated = slice(None), slice(None), slice(1, None), slice(None)
+    found["gm_id"] = gm_t[saturated] / raw["id"][saturated]
+    found["gm_gds"] = gm[saturated] / gds[saturated]
+    return found
+
+
+def collect(folder, corner):
+    """Operating point of every device on the (length, vgs, vds, vsb) grid from the run's raw files."""
+    vgs_axis, vds_axis, vsb_axis = (axis(corner.vdd, STEPS[name]) for name in ("vgs", "vds", "vsb"))
+    shape = (len(vgs_axis), len(vds_axis))
+    raw = {kind: {name: np.empty((len(LENGTHS), *shape, len(vsb_axis))) for name in SAVED} for kind in DEVICES}
+    for index, vsb in enumerate(vsb_axis):
+        path = folder / f"vsb{index}.raw"
+        vectors = spice.read_raw(path)
+        for node in ("v(gn)", "v(dn)", "v(bn)"):
+            if node not in vectors:
+                raise TableError(f"{path}: holds no {node}")
+            if vectors[node].size != shape[0] * shape[1]:
+                raise TableError(f"{path}: holds {vectors[node].size} points, the grid has {shape[0] * shape[1]}")
+        # vgs is the inner loop of the sweep
+        grid = {node: vectors[node].reshape(shape[1], shape[0]).T for node in ("v(gn)", "v(dn)", "v(bn)")}
+        if (np.abs(grid["v(gn)"] - np.array(vgs_axis)[:, None]).max() > 1e-6
+                or np.abs(grid["v(dn)"] - np.array(vds_axis)[None, :]).max() > 1e-6
+                or np.abs(grid["v(bn)"] + vsb).max() > 1e-6):
+            raise TableError(f"{path}: the swept voltages are not the table's grid")
+        for device in devices():
+            position = LENGTHS.index(device["length"])
+            for name in SAVED:
+                key = vector(device, name)
+                if key not in vectors:
+                    raise TableError(f"{path}: holds no {key}")
+                raw[device["kind"]][name][position, :, :, index] = vectors[key].reshape(shape[1], shape[0]).T
+    return raw, {"length": list(LENGTHS), "vgs": vgs_axis, "vds": vds_axis, "vsb": vsb_axis}
+
+
+def save(place, corner, raw, axes, models):
+    resistance = {}
+    for kind in DEVICES:
+        width = pdk.FINGER_WIDTH[kind]
+        try:
+            source, drain = series(raw[kind], axes, width)
+        except TableError as error:
+            raise TableError(f"{corner.name} {kind}: {error}") from None
+        resistance[kind] = {"source": [round(float(value), 4) for value in source],
+                            "drain": [round(float(value), 4) for value in drain]}
+        if not np.all(raw[kind]["id"][:, :, 1:, :] > 0):
+            raise TableError(f"{corner.name} {kind}: the drain current has the wrong sign at some points")
+        found = quantities(raw[kind], width, source, drain)
+        for name, values in found.items():
+            if not np.all(np.isfinite(values)):
+                raise TableError(f"{corner.name} {kind}: {name} is not finite at some points")
+        (place / kind).mkdir(parents=True, exist_ok=True)
+        for name, values in found.items():
+            np.save(place / kind / f"{name}.npy", values)
+    header = {
+        "corner": corner.name,
+        "process": corner.process,
+        "temp": corner.temp,
+        "vdd": corner.vdd,
+        "res": corner.res,
+        "cap": corner.cap,
+        "models": [line.split(None, 1)[1] for line in models if line.startswith(".include")],
+        "finger_width_um": dict(pdk.FINGER_WIDTH),
+        "series_ohm": resistance,  # of one finger, at each length
+        "axes": axes,
+        "units": {**QUANTITIES, "length": "um", "vgs": "V", "vds": "V", "vsb": "V"},
+        "ratios_start_at_vds": axes["vds"][1],
+        "ratios": list(RATIOS),
+        "magnitudes": "pfet voltages, currents and threshold are magnitudes",
+        "generator": "broadstep tables",
+    }
+    # the header goes last, so an unfinished corner has none and reads as missing
+    (place / HEADER).write_text(json.dumps(header, indent=1) + "\n")
+
+
+# BUILD
+def build_corner(corner, folder=FOLDER):
+    place = Path(folder) / corner.name
+    if place.exists():
+        shutil.rmtree(place)
+    models = pdk.corner_models(corner.process, corner.res, corner.cap, corner.temp, {})
+    run = spice.prepare(place / "run", deck(corner, models))
+    spice.run(run)
+    raw, axes = collect(run, corner)
+    save(place, corner, raw, axes, models)
+    for path in run.glob("vsb*.raw"):
+        path.unlink()
+    return place
+
+
+def build(spec, folder=FOLDER, jobs=None, names=None):
+    """Tables of every corner of the specification, one ngspice run per corner."""
+    corners = [corner for corner in spec.corners if names is None or corner.name in names]
+    unknown = sorted(set(names or ()) - {corner.name for corner in spec.corners})
+    if unknown:
+        raise TableError(f"no corner named {unknown[0]!r}, the corners are "
+                         f"{', '.join(corner.name for corner in spec.corners)}")
+    jobs = jobs or len(corners)
+    if jobs < 1:
+        raise TableError(f"--jobs must be at least 1, not {jobs}")
+    failed = threading.Event()
+
+    def work(corner):
+        if failed.is_set():
+            return None
+        try:
+            return build_corner(corner, folder)
+        except (TableError, spice.SpiceError):
+            failed.set()
+            raise
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(work, corners))
+
+
+# BENCHMARK
+def child_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def benchmark(corner, samples, folder=FOLDER):
+    """CPU seconds per bias point with one model load for the corner, and with one load per point."""
+    if samples < 1:
+        raise TableError(f"--samples must be at least 1, not {samples}")
+    models = pdk.corner_models(corner.process, corner.res, corner.cap, corner.temp, {})
+    place = Path(folder) / "benchmark" / corner.name
+    vgs, vds, vsb = (axis(corner.vdd, STEPS[name]) for name in ("vgs", "vds", "vsb"))
+    points = len(vgs) * len(vds) * len(vsb)
+
+    run = spice.prepare(place / "batch", deck(corner, models))
+    started = child_seconds()
+    spice.run(run)
+    batch = (child_seconds() - started) / points
+
+    # evenly spread sample of the grid, the same every time
+    single = 0.0
+    for index in range(samples):
+        flat = (index * points) // samples
+        point = (vgs[flat % len(vgs)], vds[(flat // len(vgs)) % len(vds)], vsb[flat // (len(vgs) * len(vds))])
+        run = spice.prepare(place / f"point{index}", deck(corner, models, [point[0]], [point[1]], [point[2]]))
+        started = child_seconds()
+        spice.run(run)
+        single += child_seconds() - started
+    single /= samples
+    return {"corner": corner.name, "points": points, "samples": samples, "batch_s": batch, "single_s": single,
+            "ratio": single / batch}
