@@ -15,12 +15,12 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - 1
      - The switch to ``in`` was left out of the noise model. At the trip point it conducts through its nfet with little overdrive and with body effect, so noise_470 and noise_698 fail at ss_hot.
      - high
-     - The switch is sized for noise. The hand-budget switch of 24 um gave 2.09 nV/rtHz at ss_hot on the schematic (a schematic run of an uncommitted copy of sizing.json), so it is 48 um of nfet per unit (1.66 nV/rtHz, ``signoff sim signoff/tvws-rf-amp.toml ac --schematic`` at commit 28e9263). The equations and the optimiser will hold it as a variable.
-     - ``signoff sim signoff/tvws-rf-amp.toml ac --schematic`` at ss_hot (designs/tvws-rf-amp/README.md), and the noise rows on the extracted netlist in CI. The model check and the bench check of eight transconductors behind 1 kOhm are not built yet.
+     - The switch is sized for noise. The hand-budget switch of 24 um gave 2.09 nV/rtHz at ss_hot on the schematic (a schematic run of an uncommitted copy of sizing.json), so it is 48 um of nfet per unit (1.66 nV/rtHz, ``signoff sim signoff/tvws-rf-amp.toml ac --schematic`` at commit 28e9263). The device tables sweep VSB, and their switch lookup gives 561 Ohm for this switch at the ss_hot trip point, against 571 Ohm from an .op run. That is above the 0.5 kOhm aimed for. The equations and the optimiser will hold the switch as a variable.
+     - ``signoff sim signoff/tvws-rf-amp.toml ac --schematic`` at ss_hot (designs/tvws-rf-amp/README.md), the noise rows on the extracted netlist in CI, and the switch resistance of the table check at every corner in CI. The model check and the bench check of eight transconductors behind 1 kOhm are not built yet.
    * - 2
      - gain_max_698 at ss_hot falls to about 12 dB with res low, 100 C and a real switch.
      - high
-     - The sizing is checked at every corner of the limits file. The schematic gives 14.28 dB at ss_hot.
+     - The sizing is checked at every corner of the limits file. The schematic gives 14.28 dB at ss_hot. The device tables are built at each corner's own process, temperature and supply.
      - gain_max_698 at ss_hot on the extracted netlist in CI. The model check at ss_hot is not built yet.
    * - 3
      - Noise at codes 0 to 2 is larger than the enabled units alone predict, because disabled units are biased and ``vb`` noise reaches ``out``.
@@ -45,8 +45,8 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - 7
      - Continuous widths cannot be drawn at a fixed finger width, and a replica in another model bin moves its trip point.
      - medium
-     - sizing.json holds whole finger counts and one finger width per device type. The schematic and the layout both read it.
-     - ``tests/test_sizing.py`` and ``tests/test_netlist.py``, and lvs in CI. The check at the rounded point belongs to the optimiser, not built yet.
+     - sizing.json holds whole finger counts and one finger width per device type. The schematic and the layout both read it. The device tables are swept at that finger width, and the table check refuses a sizing at another.
+     - ``tests/test_sizing.py``, ``tests/test_netlist.py`` and ``tests/test_tables.py``, and lvs in CI. The check at the rounded point belongs to the optimiser, not built yet.
    * - 8
      - The LEF was written after sign-off, so sign-off judged a stale one.
      - medium

@@ -374,7 +374,7 @@ def test_series_resistance_is_the_kit_sheet_resistance_times_the_squares(kind, s
 @pytest.mark.parametrize("corner", ["tt", "ss_hot"])
 @pytest.mark.parametrize("kind", ["nfet", "pfet"])
 def test_square_law_in_strong_inversion(corner, kind):
-    # 1 um, so velocity saturation is small; at 0.15 um the square law is 30 % above the table
+    # 1 um, so velocity saturation is small; at 0.15 um the square law gives up to 50 % more gm
     device = built(corner).device(kind)
     vgs = device.at("vth", 1.0, 0.9, 0.9) + 0.3
     hand = 2 * device.at("id_w", 1.0, vgs, 0.9) / (vgs - device.at("vth", 1.0, vgs, 0.9))

@@ -2,7 +2,7 @@
 
 ```
 make          # build tvws-rf-amp from specs/tvws-rf-amp.toml and run its sign-off
-make test     # unit tests, then build every design from source and run the sign-off of each
+make test     # device tables, unit tests, then the table check, build and sign-off of every design
 ```
 
 broad-step sizes, draws and signs off a four-step RF variable-gain amplifier on SKY130 from one specification file. The amplifier is a complementary transconductor (nfet_01v8 and pfet_01v8), self-biased through a poly feedback resistor, split into eight gate-steered unit slices. Code k connects 2^k units to the input, so each gain step is close to 6 dB.
@@ -16,7 +16,7 @@ The flow needs these tools on PATH, with sky130A under `$PDK_ROOT`:
 | `signoff` | the project's sign-off: DRC, LVS, parasitic extraction and every specification row over corners and mismatch |
 | ngspice 45 | schematic runs through `signoff sim` |
 | Magic 8.3, netgen, KLayout | called by `signoff` for DRC, extraction and LVS |
-| Python 3.11 or newer | the `broadstep` package, installed into `.venv` by the Makefile with numpy, jinja2 and gdstk from PyPI |
+| Python 3.11 or newer | the `broadstep` package, installed into `.venv` by the Makefile with numpy, scipy, jinja2 and gdstk from PyPI |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`), and such a design is not released.
 
@@ -24,10 +24,15 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 | step | command | output |
 |---|---|---|
+| device tables | `make tables` | `build/tables/CORNER/` |
+| table check | `make table-check DESIGN=NAME` | `build/NAME/table-check/report.md` |
 | schematic and testbenches | `broadstep netlist specs/NAME.toml` | `build/NAME/CELL.spice`, `build/NAME/benches/` |
 | layout | `broadstep layout specs/NAME.toml` | `build/NAME/gds/CELL.gds` |
 | sign-off | `signoff run signoff/NAME.toml` | `build/signoff/NAME/report.json` |
 | wire resistance study | `make parasitics DESIGN=NAME CORNER=tt` | `build/NAME/parasitics/CORNER/table.md` |
+| table benchmark | `make tables-benchmark CORNER=tt SAMPLES=20` | printed |
+
+The device tables hold gm/ID, intrinsic gain, current density, fT and the terminal capacitances of nfet_01v8 and pfet_01v8 at the drawn finger width, over L, VGS, VDS and VSB, at every corner of the specification. `broadstep.lookup` interpolates them, inverts gm/ID and gives switch resistances and trip points. The table check runs a separate ngspice deck at the unit's bias at every corner and fails when the tables are off. The design note "Device tables" in `doc/` gives the grid, the conventions and the figures.
 
 The sizing of each design is committed in `designs/NAME/sizing.json` as whole finger counts, one finger width per device type, and resistor sections and lengths. The schematic and the layout are both drawn from it.
 
