@@ -1,7 +1,5 @@
 import math
 import shutil
-import threading
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -129,19 +127,7 @@ def simulate(folder, wanted):
 
 def run_all(folders, wanted, jobs):
     """Figures of every run folder in order. A failure stops runs that have not started yet."""
-    failed = threading.Event()
-
-    def work(folder):
-        if failed.is_set():
-            return None
-        try:
-            return simulate(folder, wanted)
-        except spice.SpiceError:
-            failed.set()
-            raise
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(work, folders))
+    return spice.each(lambda folder: simulate(folder, wanted), folders, jobs, spice.SpiceError)
 
 
 # SHARES

@@ -3,6 +3,8 @@ import os
 import re
 import shutil
 import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -44,6 +46,23 @@ def run(folder):
     if errors:
         raise SpiceError(f"{folder / 'run.log'}: ngspice reports {errors[0]!r}")
     return log
+
+
+def each(work, items, jobs, errors):
+    """work(item) for every item, `jobs` at a time, in order. After an error of the given kinds no new item starts."""
+    failed = threading.Event()
+
+    def guarded(item):
+        if failed.is_set():
+            return None
+        try:
+            return work(item)
+        except errors:
+            failed.set()
+            raise
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(guarded, items))
 
 
 def figures(log, wanted, where):

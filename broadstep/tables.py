@@ -2,8 +2,6 @@ import json
 import math
 import resource
 import shutil
-import threading
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -223,19 +221,7 @@ def build(spec, folder=FOLDER, jobs=None, names=None):
     jobs = jobs or len(corners)
     if jobs < 1:
         raise TableError(f"--jobs must be at least 1, not {jobs}")
-    failed = threading.Event()
-
-    def work(corner):
-        if failed.is_set():
-            return None
-        try:
-            return build_corner(corner, folder)
-        except (TableError, spice.SpiceError):
-            failed.set()
-            raise
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(work, corners))
+    return spice.each(lambda corner: build_corner(corner, folder), corners, jobs, (TableError, spice.SpiceError))
 
 
 # BENCHMARK

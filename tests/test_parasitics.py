@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import shutil
 from pathlib import Path
@@ -14,14 +13,6 @@ CASES = ROOT / "tests" / "cases" / "parasitics"
 SPEC = ROOT / "specs" / "tvws-rf-amp.toml"
 BOLTZMANN = 1.380649e-23
 WIRE_OHM = 200.0  # Rw0 of extracted.spice
-
-
-@pytest.fixture
-def tools():
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not on PATH")
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set")
 
 
 @pytest.fixture

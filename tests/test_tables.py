@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from broadstep import lookup, pdk, sizing, spec, spice, tables
+from broadstep import lookup, sizing, spec, spice, tables
 from broadstep.checks import tables as table_check
 from broadstep.cli import main
 from broadstep.lookup import TableError
@@ -23,14 +23,6 @@ BUILT = ROOT / "build" / "tables"
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
-
-
-@pytest.fixture
-def tools():
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not on PATH")
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set")
 
 
 # SYNTHETIC TABLES

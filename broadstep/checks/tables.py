@@ -1,6 +1,4 @@
 import math
-import threading
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -185,19 +183,9 @@ def check(spec, sizing, tables_folder, folder, jobs=None):
     jobs = jobs or len(corners)
     if jobs < 1:
         raise TableError(f"--jobs must be at least 1, not {jobs}")
-    failed = threading.Event()
-
-    def work(corner):
-        if failed.is_set():
-            return []
-        try:
-            return check_corner(corner, sizing, tables_folder, folder)
-        except (TableError, spice.SpiceError):
-            failed.set()
-            raise
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        rows = [row for found in pool.map(work, corners) for row in found]
+    found = spice.each(lambda corner: check_corner(corner, sizing, tables_folder, folder), corners, jobs,
+                       (TableError, spice.SpiceError))
+    rows = [row for corner_rows in found for row in corner_rows]
     text = report(rows) + "\nThe unit at its trip point, from the tables:\n\n" + unit_bias(corners, sizing,
                                                                                         tables_folder)
     Path(folder).mkdir(parents=True, exist_ok=True)
