@@ -21,7 +21,7 @@ $(VENV)/installed: pyproject.toml
 venv: $(VENV)/installed
 
 # DEVICE TABLES
-TABLE_SOURCES := broadstep/tables.py broadstep/templates/tables.sp.j2 broadstep/pdk.py
+TABLE_SOURCES := broadstep/tables.py broadstep/lookup.py broadstep/spice.py broadstep/templates/tables.sp.j2 broadstep/pdk.py
 
 build/tables/built: specs/$(DESIGN).toml $(TABLE_SOURCES) $(VENV)/installed
 	$(BIN)/broadstep tables specs/$(DESIGN).toml

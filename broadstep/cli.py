@@ -55,17 +55,17 @@ def command_parasitics(arguments):
     print(text, end="")
 
 
-def _corners(specification, names):
-    known = [corner.name for corner in specification.corners]
-    for name in names or ():
-        if name not in known:
-            raise spec.SpecError(f"no corner named {name!r}, the corners are {', '.join(known)}")
-    return names or None
+def _corner(specification, name):
+    for corner in specification.corners:
+        if corner.name == name:
+            return corner
+    raise spec.SpecError(f"no corner named {name!r}, the corners are "
+                         f"{', '.join(corner.name for corner in specification.corners)}")
 
 
 def command_tables(arguments):
     specification = spec.load(arguments.spec)
-    for place in tables.build(specification, jobs=arguments.jobs, names=_corners(specification, arguments.corner)):
+    for place in tables.build(specification, jobs=arguments.jobs, names=arguments.corner):
         print(f"wrote {place}")
 
 
@@ -82,9 +82,7 @@ def command_table_check(arguments):
 
 def command_tables_benchmark(arguments):
     specification = spec.load(arguments.spec)
-    name = _corners(specification, [arguments.corner])[0]
-    corner = next(corner for corner in specification.corners if corner.name == name)
-    found = tables.benchmark(corner, arguments.samples)
+    found = tables.benchmark(_corner(specification, arguments.corner), arguments.samples)
     print(f"{found['corner']}: {found['points']} bias points in one run took {1e3 * found['batch_s']:.3f} ms of CPU "
           f"a point, and {found['samples']} points with a model load each took {1e3 * found['single_s']:.0f} ms a "
           f"point, a ratio of {found['ratio']:.0f}")

@@ -93,13 +93,13 @@ class DeviceTable:
         if not curve[-1] <= gm_id <= curve[peak]:
             raise TableError(f"{self.corner} {self.kind}: gm/ID = {gm_id:g} 1/V lies outside the table at "
                              f"L = {length:g} um, which reaches {curve[-1]:.3g} to {curve[peak]:.3g} 1/V")
-        for index in range(peak, len(curve) - 1):
-            high, low = curve[index], curve[index + 1]
-            if high >= gm_id >= low:
-                share = 0.0 if high == low else (high - gm_id) / (high - low)
-                return float(vgs_axis[index] + share * (vgs_axis[index + 1] - vgs_axis[index]))
-        raise TableError(f"{self.corner} {self.kind}: gm/ID falls and rises again above its peak at "
-                         f"L = {length:g} um, so VGS for {gm_id:g} 1/V is not one value")
+        if peak == len(curve) - 1:
+            return float(vgs_axis[-1])
+        # the first step below the target, walking from the peak
+        index = next(index for index in range(peak, len(curve) - 1) if curve[index + 1] <= gm_id)
+        high, low = curve[index], curve[index + 1]
+        share = 0.0 if high == low else (high - gm_id) / (high - low)
+        return float(vgs_axis[index] + share * (vgs_axis[index + 1] - vgs_axis[index]))
 
 
 @dataclass

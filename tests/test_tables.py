@@ -131,6 +131,17 @@ def test_gm_id_inverts_to_vgs(made):
             made.nfet.vgs_for(target, 0.15, 0.9)
 
 
+def test_gm_id_inverts_on_the_strong_inversion_side_of_the_peak(tmp_path):
+    place = write_tables(tmp_path)
+    grid = np.meshgrid(AXES["length"], AXES["vgs"], AXES["vds"][1:], AXES["vsb"], indexing="ij")
+    np.save(place / "nfet" / "gm_id.npy", 20 - 10 * np.abs(grid[1] - 0.6))
+    device = lookup.load(tmp_path, "tt").nfet
+    assert device.vgs_for(15.0, 0.15, 0.9) == pytest.approx(1.1)
+    assert device.vgs_for(20.0, 0.15, 0.9) == pytest.approx(0.6)
+    with pytest.raises(TableError, match="lies outside the table"):
+        device.vgs_for(20.01, 0.15, 0.9)
+
+
 def test_switch_resistance_of_each_half_and_of_the_gate(made):
     ohms = lookup.switch_ohms(made, 0.6, 8.0, 4.0, 0.15)
     assert ohms.nfet == pytest.approx(1 / (SWITCH * 1.2 * 8.0))
