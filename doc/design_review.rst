@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - 1
      - The switch to ``in`` was left out of the noise model. At the trip point it conducts through its nfet with little overdrive and with body effect, so noise_470 and noise_698 fail at ss_hot.
      - high
-     - The switch is sized for noise. The hand-budget switch of 24 um gave 2.09 nV/rtHz at ss_hot on the schematic (a schematic run of an uncommitted copy of sizing.json), so it is 48 um of nfet per unit (1.66 nV/rtHz, ``signoff sim signoff/tvws-rf-amp.toml ac --schematic`` at commit 28e9263). The device tables sweep VSB, and their switch lookup gives 561 Ohm for this switch at the ss_hot trip point, against 571 Ohm from an .op run. That is above the 0.5 kOhm aimed for. The equations and the optimiser will hold the switch as a variable.
+     - The switch is sized for noise. The hand-budget switch of 24 um gave 2.09 nV/rtHz at ss_hot on the schematic (a schematic run of an uncommitted copy of sizing.json), so it is 48 um of nfet per unit (1.66 nV/rtHz, ``signoff sim signoff/tvws-rf-amp.toml ac --schematic`` at commit 28e9263). The device tables sweep VSB, and their switch lookup gives 561 Ohm for this switch at the ss_hot trip point, against 571 Ohm from an .op run (``make table-check`` at ec79199). That is above the 0.5 kOhm aimed for. The equations and the optimiser will hold the switch as a variable.
      - ``signoff sim signoff/tvws-rf-amp.toml ac --schematic`` at ss_hot (designs/tvws-rf-amp/README.md), the noise rows on the extracted netlist in CI, and the switch resistance of the table check at every corner in CI. The model check and the bench check of eight transconductors behind 1 kOhm are not built yet.
    * - 2
      - gain_max_698 at ss_hot falls to about 12 dB with res low, 100 C and a real switch.

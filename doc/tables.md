@@ -60,7 +60,7 @@ Two deliberate bugs, each patched into a copy of the package by the tests (`test
 
 ## Hand calculations
 
-The tests compare the tt and ss_hot tables at L = 1 um and VDS = 0.9 V with two hand figures. The long device keeps velocity saturation small. At 0.15 um the square law gives up to 50 % more gm than the table.
+The tests compare the tt and ss_hot tables at L = 1 um and VDS = 0.9 V with two hand figures. The figures below are from the tables built at ec79199. The long device keeps velocity saturation small. At 0.15 um the square law gives up to 50 % more gm than the table.
 
 | corner | device | gm at Vth + 0.3 V, table and 2 ID / (VGS - Vth) | gm/ID at VGS = 0.3 V, table and q / (n k T) with n = 1 + gmb/gm |
 |---|---|---|---|
