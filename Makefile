@@ -6,8 +6,10 @@ DESIGNS := tvws-rf-amp
 CORNER ?= tt
 SAMPLES ?= 20
 
-.PHONY: all venv tables table-check tables-benchmark netlist layout build signoff parasitics test unit clean
-.PHONY: $(addprefix build-,$(DESIGNS)) $(addprefix signoff-,$(DESIGNS)) $(addprefix table-check-,$(DESIGNS))
+.PHONY: all venv tables table-check tables-benchmark size resize model-check netlist layout build signoff parasitics \
+	test unit clean
+.PHONY: $(addprefix build-,$(DESIGNS)) $(addprefix signoff-,$(DESIGNS)) $(addprefix table-check-,$(DESIGNS)) \
+	$(addprefix size-,$(DESIGNS)) $(addprefix resize-,$(DESIGNS)) $(addprefix model-check-,$(DESIGNS))
 
 all: signoff
 
@@ -37,8 +39,31 @@ table-check: table-check-$(DESIGN)
 tables-benchmark: $(VENV)/installed
 	$(BIN)/broadstep tables-benchmark specs/$(DESIGN).toml --corner $(CORNER) --samples $(SAMPLES)
 
+# SIZING
+# size-NAME sizes the block afresh and fails when the committed sizing differs from it, so the design that is
+# drawn and signed off is always the optimiser's. resize-NAME writes the committed copy.
+$(addprefix size-,$(DESIGNS)): size-%: tables
+	$(BIN)/broadstep size specs/$*.toml --out build/$*/sizing
+	@for file in sizing.json sizing.md; do \
+		cmp -s designs/$*/$$file build/$*/sizing/$$file || { \
+			echo "designs/$*/$$file is not what the optimiser writes, see build/$*/sizing (make resize-$*)" >&2; \
+			exit 1; }; \
+	done
+
+$(addprefix resize-,$(DESIGNS)): resize-%: tables
+	$(BIN)/broadstep size specs/$*.toml
+
+$(addprefix model-check-,$(DESIGNS)): model-check-%: tables
+	$(BIN)/broadstep model-check specs/$*.toml
+
+size: size-$(DESIGN)
+
+resize: resize-$(DESIGN)
+
+model-check: model-check-$(DESIGN)
+
 # ONE DESIGN
-$(addprefix build-,$(DESIGNS)): build-%: $(VENV)/installed
+$(addprefix build-,$(DESIGNS)): build-%: size-%
 	$(BIN)/broadstep netlist specs/$*.toml
 	$(BIN)/broadstep layout specs/$*.toml
 
@@ -67,6 +92,7 @@ unit: tables
 test: unit
 	@status=0; for design in $(DESIGNS); do \
 		$(MAKE) --no-print-directory table-check-$$design || status=1; \
+		$(MAKE) --no-print-directory model-check-$$design || status=1; \
 		$(MAKE) --no-print-directory signoff-$$design || status=1; \
 	done; exit $$status
 

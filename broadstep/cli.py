@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import lookup, netlist, parasitics, pdk, sizing, spec, spice, tables
+from . import lookup, model, netlist, optimise, parasitics, pdk, sizing, spec, spice, tables
 
 ROOT = Path.cwd()
 
@@ -69,15 +69,19 @@ def command_tables(arguments):
         print(f"wrote {place}")
 
 
-def command_table_check(arguments):
-    from .checks import tables as table_check
-
+def own_check(arguments, check, name):
     specification, sized = _design(arguments)
-    folder = Path("build", specification.name, "table-check")
-    rows, text = table_check.check(specification, sized, tables.FOLDER, folder, arguments.jobs)
+    folder = Path("build", specification.name, name)
+    rows, text = check(specification, sized, tables.FOLDER, folder, arguments.jobs)
     print(text, end="")
     print(f"wrote {folder / 'report.md'}")
     return 0 if all(row.passed for row in rows) else 1
+
+
+def command_table_check(arguments):
+    from .checks import tables as table_check
+
+    return own_check(arguments, table_check.check, "table-check")
 
 
 def command_tables_benchmark(arguments):
@@ -88,9 +92,26 @@ def command_tables_benchmark(arguments):
           f"point, a ratio of {found['ratio']:.0f}")
 
 
+def command_size(arguments):
+    specification = spec.load(arguments.spec)
+    corners = optimise.load_corners(specification, tables.FOLDER)
+    evaluation = optimise.size(specification, corners, model.LAYOUT)
+    folder = arguments.out or Path("designs", specification.name)
+    for path in optimise.write(specification, evaluation, model.LAYOUT, corners, folder):
+        print(f"wrote {path}")
+    (row, corner), (_, share) = evaluation.smallest
+    print(f"smallest margin: {row} at {corner}, {share:.2f} times its target")
+
+
+def command_model_check(arguments):
+    from .checks import model as model_check
+
+    return own_check(arguments, model_check.check, "model-check")
+
+
 COMMANDS = {"check": command_check, "netlist": command_netlist, "layout": command_layout,
             "parasitics": command_parasitics, "tables": command_tables, "table-check": command_table_check,
-            "tables-benchmark": command_tables_benchmark}
+            "tables-benchmark": command_tables_benchmark, "size": command_size, "model-check": command_model_check}
 
 
 def main(argv=None):
@@ -115,11 +136,17 @@ def main(argv=None):
     timed.add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
     timed.add_argument("--corner", default="tt")
     timed.add_argument("--samples", type=int, default=20, help="bias points run one by one")
+    sized = commands.add_parser("size", help="size the block against every row at every corner")
+    sized.add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
+    sized.add_argument("--out", type=Path, help="folder for sizing.json and sizing.md, designs/NAME by default")
+    checked = commands.add_parser("model-check", help="design equations against ngspice at tt and ss_hot")
+    checked.add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
+    checked.add_argument("--jobs", type=int, help="parallel ngspice runs, one a corner by default")
     arguments = parser.parse_args(argv)
     try:
         status = COMMANDS[arguments.command](arguments)
     except (spec.SpecError, sizing.SizingError, pdk.KitError, parasitics.StudyError, spice.SpiceError,
-            lookup.TableError) as error:
+            lookup.TableError, model.ModelError, optimise.SizingFailed) as error:
         print(f"broadstep: {error}", file=sys.stderr)
         return 1
     return status or 0

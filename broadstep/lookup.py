@@ -1,11 +1,13 @@
+import bisect
 import json
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
+
+from . import pdk
 
 DEVICES = ("nfet", "pfet")
 AXES = ("length", "vgs", "vds", "vsb")
@@ -19,17 +21,44 @@ QUANTITIES = {  # per um of drawn width where the unit says so, pfet figures as 
     "cgs_w": "F/um",
     "cgd_w": "F/um",
     "cdd_w": "F/um",
+    "cbd_w": "F/um",
     "ft": "Hz",
     "gm_id": "1/V",
     "gm_gds": "V/V",
 }
 RATIOS = ("gm_id", "gm_gds")  # no drain current at VDS = 0, so these start at the first VDS above it
 HEADER = "header.json"
+NOISE = "noise_w"  # A^2/Hz/um of drain current at VDS = VGS and VSB = 0, on (length, noise_vgs)
 EDGE = 1e-9  # V or um, a point this close to the edge of an axis is on it
 
 
 class TableError(Exception):
     pass
+
+
+class Grid:
+    """Multilinear interpolation on a rectangular grid, for points already placed inside it.
+
+    A single point is looked up many thousands of times while sizing, so it is done here with a bisection on each
+    axis rather than through scipy, which costs about fifteen times more per call.
+    """
+
+    def __init__(self, axes, values):
+        self.axes, self.values = axes, values
+
+    def at(self, point):
+        cell, shares = [], []
+        for axis, value in zip(self.axes, point):
+            index = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
+            shares.append((value - axis[index]) / (axis[index + 1] - axis[index]))
+            cell.append(slice(index, index + 2))
+        block = self.values[tuple(cell)]
+        for share in shares:
+            block = block[0] * (1 - share) + block[1] * share
+        return float(block)
+
+    def __call__(self, points):
+        return np.array([self.at(point) for point in points])
 
 
 @dataclass
@@ -39,6 +68,7 @@ class DeviceTable:
     folder: Path
     axes: dict
     finger_width: float
+    noise_vgs: list
     cache: dict = field(default_factory=dict)
 
     def axis(self, quantity, name):
@@ -48,14 +78,16 @@ class DeviceTable:
     def array(self, quantity):
         if quantity not in QUANTITIES:
             raise TableError(f"no quantity named {quantity!r}, the tables hold {', '.join(QUANTITIES)}")
-        path = self.folder / f"{quantity}.npy"
+        return self.read(quantity, tuple(len(self.axis(quantity, name)) for name in AXES))
+
+    def read(self, name, shape):
+        path = self.folder / f"{name}.npy"
         try:
             values = np.load(path, allow_pickle=False)
         except FileNotFoundError:
             raise TableError(f"{path}: missing, so the {self.corner} tables are incomplete (make tables)") from None
         except (ValueError, OSError, EOFError) as error:
             raise TableError(f"{path}: not a readable NumPy table ({error})") from None
-        shape = tuple(len(self.axis(quantity, name)) for name in AXES)
         if values.shape != shape:
             raise TableError(f"{path}: holds an array of shape {values.shape}, the header's axes give {shape}")
         if not np.all(np.isfinite(values)):
@@ -64,25 +96,37 @@ class DeviceTable:
 
     def interpolator(self, quantity):
         if quantity not in self.cache:
-            grid = tuple(np.asarray(self.axis(quantity, name)) for name in AXES)
-            self.cache[quantity] = RegularGridInterpolator(grid, self.array(quantity), method="linear")
+            self.cache[quantity] = Grid([list(self.axis(quantity, name)) for name in AXES], self.array(quantity))
         return self.cache[quantity]
 
     def point(self, quantity, length, vgs, vds, vsb):
         """The point on the table's axes, or an error naming the coordinate that lies outside."""
-        placed = []
-        for name, value in zip(AXES, (length, vgs, vds, vsb)):
-            values = self.axis(quantity, name)
-            if not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise TableError(f"{self.corner} {self.kind}: {name} = {value!r} is not a number")
-            if value < values[0] - EDGE or value > values[-1] + EDGE:
-                raise TableError(f"{self.corner} {self.kind}: {quantity} at {name} = {value:g} lies outside the "
-                                 f"table, which spans {values[0]:g} to {values[-1]:g}")
-            placed.append(min(max(value, values[0]), values[-1]))
-        return placed
+        return [self.place(quantity, name, self.axis(quantity, name), value)
+                for name, value in zip(AXES, (length, vgs, vds, vsb))]
 
     def at(self, quantity, length, vgs, vds, vsb=0.0):
-        return float(self.interpolator(quantity)(self.point(quantity, length, vgs, vds, vsb))[0])
+        return self.interpolator(quantity).at(self.point(quantity, length, vgs, vds, vsb))
+
+    def noise(self, length, vgs):
+        """Drain current noise density at VDS = VGS and VSB = 0, in A^2/Hz per um of width."""
+        if NOISE not in self.cache:
+            grid = (np.asarray(self.axes["length"]), np.asarray(self.noise_vgs))
+            values = self.read(NOISE, tuple(len(values) for values in grid))
+            if not np.all(values > 0):
+                raise TableError(f"{self.folder / f'{NOISE}.npy'}: holds noise densities that are not positive")
+            self.cache[NOISE] = Grid([list(axis) for axis in grid], values)
+        placed = [self.place(NOISE, "length", self.axes["length"], length),
+                  self.place(NOISE, "vgs", self.noise_vgs, vgs)]
+        return self.cache[NOISE].at(placed)
+
+    def place(self, quantity, name, values, value):
+        """The value clamped onto the axis, or an error naming the coordinate that lies outside."""
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise TableError(f"{self.corner} {self.kind}: {name} = {value!r} is not a number")
+        if value < values[0] - EDGE or value > values[-1] + EDGE:
+            raise TableError(f"{self.corner} {self.kind}: {quantity} at {name} = {value:g} lies outside the "
+                             f"table, which spans {values[0]:g} to {values[-1]:g}")
+        return min(max(value, values[0]), values[-1])
 
     def vgs_for(self, gm_id, length, vds, vsb=0.0):
         """VGS that gives this gm/ID, on the branch from the gm/ID peak towards strong inversion."""
@@ -102,11 +146,35 @@ class DeviceTable:
         return float(vgs_axis[index] + share * (vgs_axis[index + 1] - vgs_axis[index]))
 
 
+@dataclass(frozen=True)
+class ResistorSection:
+    """One section of a poly resistor, linear in the netlist's l (um)."""
+    corner: str
+    kind: str
+    width: float
+    ohms_line: tuple  # Ohm, (intercept, slope per um)
+    farads_line: tuple  # F to the substrate, (intercept, slope per um)
+
+    def checked(self, length):
+        if not _number(length):
+            raise TableError(f"{self.corner} {self.kind} {self.width:g} um: length {length!r} is not a number")
+        if length <= 0:
+            raise TableError(f"{self.corner} {self.kind} {self.width:g} um: length {length:g} um is not positive")
+        return length
+
+    def ohms(self, length):
+        return self.ohms_line[0] + self.ohms_line[1] * self.checked(length)
+
+    def farads(self, length):
+        return self.farads_line[0] + self.farads_line[1] * self.checked(length)
+
+
 @dataclass
 class CornerTables:
     header: dict
     nfet: DeviceTable
     pfet: DeviceTable
+    folder: Path = Path()
 
     @property
     def vdd(self):
@@ -117,9 +185,41 @@ class CornerTables:
             raise TableError(f"no device type {kind!r}, the tables hold {', '.join(DEVICES)}")
         return getattr(self, kind)
 
+    def resistor(self, kind, width):
+        """One section of the poly resistor of this kind and drawn width."""
+        corner = self.header["corner"]
+        if kind not in pdk.RESISTOR_SHEET:
+            raise TableError(f"no poly resistor kind {kind!r}, the tables hold {', '.join(pdk.RESISTOR_SHEET)}")
+        named = [known for known in pdk.RESISTOR_WIDTHS if _number(width) and abs(width - known) < 1e-9]
+        if not named:
+            raise TableError(f"no {kind} width {width!r} um in the tables, they hold "
+                             f"{', '.join(f'{known:g}' for known in pdk.RESISTOR_WIDTHS)} um")
+        key = f"{named[0]:g}"
+        where = f"{self.folder / HEADER}: resistors.{kind}.{key}"
+        entry = self.header.get("resistors")
+        for step in (kind, key):
+            entry = entry.get(step) if isinstance(entry, dict) else None
+        if entry is None:
+            raise TableError(f"{where} is missing, so the {corner} tables are incomplete (make tables)")
+        lines = []
+        for name in ("ohms", "farads"):
+            line = entry.get(name) if isinstance(entry, dict) else None
+            if not isinstance(line, list) or len(line) != 2 or not all(_number(value) for value in line) \
+                    or not line[1] > 0:
+                raise TableError(f"{where}: {name} must be [intercept, slope] with a positive slope, not {line!r}")
+            lines.append((float(line[0]), float(line[1])))
+        return ResistorSection(corner, kind, named[0], *lines)
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
 
 def _axis(header, name, where):
-    values = header.get("axes", {}).get(name) if isinstance(header.get("axes"), dict) else None
+    return _rising(header.get("axes", {}).get(name) if isinstance(header.get("axes"), dict) else None, name, where)
+
+
+def _rising(values, name, where):
     if not isinstance(values, list) or len(values) < 2 or not all(isinstance(v, (int, float)) for v in values):
         raise TableError(f"{where}: axis {name!r} is missing or is not a list of numbers")
     if any(later <= earlier for earlier, later in zip(values, values[1:])):
@@ -148,13 +248,28 @@ def load(folder, corner):
     axes = {name: _axis(header, name, where) for name in AXES}
     if axes["vds"][0] != 0:
         raise TableError(f"{where}: the vds axis must start at 0")
+    noise_vgs = _rising(header.get("noise_vgs"), "noise_vgs", where)
+    if noise_vgs[0] <= 0:
+        raise TableError(f"{where}: the noise_vgs axis must start above 0")
+    if not _number(header.get("noise_frequency")) or header["noise_frequency"] <= 0:
+        raise TableError(f"{where}: noise_frequency is missing or malformed")
     devices = {}
     for kind in DEVICES:
         width = header["finger_width_um"].get(kind)
         if not isinstance(width, (int, float)) or width <= 0:
             raise TableError(f"{where}: finger_width_um.{kind} is missing or malformed")
-        devices[kind] = DeviceTable(corner, kind, place / kind, axes, float(width))
-    return CornerTables(header, devices["nfet"], devices["pfet"])
+        devices[kind] = DeviceTable(corner, kind, place / kind, axes, float(width), noise_vgs)
+    return CornerTables(header, devices["nfet"], devices["pfet"], place)
+
+
+def for_corner(folder, corner):
+    """Tables of a specification corner, refused when they were built for another process, temperature or supply."""
+    tables = load(folder, corner.name)
+    if (tables.header["process"], tables.header["temp"], tables.header["vdd"]) != (corner.process, corner.temp,
+                                                                                  corner.vdd):
+        raise TableError(f"{folder}/{corner.name}: the tables were built for another {corner.name} (process, "
+                         f"temperature or supply differ), so build them again (make tables)")
+    return tables
 
 
 # SWITCHES

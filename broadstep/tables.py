@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import pdk, spice
-from .lookup import DEVICES, HEADER, QUANTITIES, RATIOS, TableError
+from .lookup import DEVICES, HEADER, NOISE, QUANTITIES, RATIOS, TableError
 from .render import render
 from .sizing import Mos
 
@@ -19,6 +19,11 @@ SAVED = ("id", "gm", "gds", "gmbs", "vth", "vgs", "vds", "cgg", "cgs", "cgd", "c
 SERIES_SPREAD = 1e-3  # relative, the kit's source and drain resistance must not move with bias
 CONDUCTING = 1e-6  # A/um, currents that drop enough across the series resistance to measure it
 FOLDER = Path("build", "tables")
+NOISE_LOAD = 1.0  # Ohm, noiseless, where the drain's AC current returns to ground
+LOAD_SHARE = 1e-2  # largest drain admittance times NOISE_LOAD, so the load takes all of the noise current
+RESISTOR_LENGTHS = (2.0, 10.0)  # um of the netlist's l, the two points of each line
+RESISTOR_VOLTS = 0.1  # V across a section, where the xhigh_po voltage coefficient moves it by 1.7e-4 at most
+RESISTOR_FREQUENCY = 1e6  # Hz
 
 
 def axis(vdd, step):
@@ -38,6 +43,33 @@ def devices():
     return found
 
 
+def noise_axis(vdd):
+    return axis(vdd, STEPS["vgs"])[1:]
+
+
+def resistor_sections():
+    """One section of each poly resistor kind, width and length, for both the DC and the AC run.
+
+    The xhigh_po body is a behavioural resistor, and each one costs about three transistors at every point of the
+    DC sweeps, so each section is placed once.
+    """
+    found = []
+    for kind in pdk.RESISTOR_SHEET:
+        for position, width in enumerate(pdk.RESISTOR_WIDTHS):
+            for index, length in enumerate(RESISTOR_LENGTHS):
+                found.append({"kind": kind, "width": width, "length": length, "model": pdk.resistor_model(kind, width),
+                              "tag": f"{kind}_{position}_{index}"})
+    return found
+
+
+def figure_names(vdd):
+    """Every figure the noise and resistor runs print, as 'name = value'."""
+    names = [f"noise_{device['instance']}_{point}" for device in devices() for point in range(len(noise_axis(vdd)))]
+    for section in resistor_sections():
+        names += [f"ohms_{section['tag']}", f"farads_{section['tag']}"]
+    return names
+
+
 def vector(device, name):
     return f"@m.{device['instance']}.m{device['model']}[{name}]"
 
@@ -46,13 +78,19 @@ def sweep(values):
     return {"start": values[0], "stop": values[-1], "step": values[1] - values[0] if len(values) > 1 else STEPS["vgs"]}
 
 
-def deck(corner, models, vgs=None, vds=None, vsb=None):
-    """The corner's whole grid, or the points given."""
+def deck(corner, models, vgs=None, vds=None, vsb=None, noise_frequency=None):
+    """The corner's whole grid, or the points given. With a noise frequency, the noise and resistor runs follow."""
     vgs = vgs or axis(corner.vdd, STEPS["vgs"])
     vds = vds or axis(corner.vdd, STEPS["vds"])
     vsb = vsb or axis(corner.vdd, STEPS["vsb"])
+    noise, resistors = None, None
+    if noise_frequency is not None:
+        noise = {"vgs": noise_axis(corner.vdd), "frequency": f"{noise_frequency:.10g}"}
+        resistors = {"sections": resistor_sections(), "volts": f"{RESISTOR_VOLTS:g}",
+                     "frequency": f"{RESISTOR_FREQUENCY:g}"}
     return render("tables.sp.j2", corner=corner.name, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
-                  models=models, devices=devices(), saved=SAVED, vgs=sweep(vgs), vds=sweep(vds), vsb_axis=vsb)
+                  models=models, devices=devices(), saved=SAVED, vgs=sweep(vgs), vds=sweep(vds), vsb_axis=vsb,
+                  load=f"{NOISE_LOAD:g}", noise=noise, resistors=resistors)
 
 
 # CONVERSION
@@ -119,6 +157,7 @@ def quantities(raw, width, source, drain):
         "cgs_w": cgs / width,
         "cgd_w": cgd / width,
         "cdd_w": cdd / width,
+        "cbd_w": raw["capbd"] / width,
         "ft": gm_t / (2 * math.pi * cgg),
     }
     saturated = slice(None), slice(None), slice(1, None), slice(None)
@@ -156,8 +195,50 @@ def collect(folder, corner):
     return raw, {"length": list(LENGTHS), "vgs": vgs_axis, "vds": vds_axis, "vsb": vsb_axis}
 
 
-def save(place, corner, raw, axes, models):
-    resistance = {}
+def channel_noise(printed, vdd):
+    """Drain current noise of each type, in A^2/Hz of one finger, by (length, VGS = VDS)."""
+    points = len(noise_axis(vdd))
+    noise = {kind: np.empty((len(LENGTHS), points)) for kind in DEVICES}
+    for device in devices():
+        row = LENGTHS.index(device["length"])
+        noise[device["kind"]][row] = [printed[f"noise_{device['instance']}_{point}"] for point in range(points)]
+    return noise
+
+
+def load_share(found, axes, width, frequency):
+    """Largest drain admittance times the noise load, read from the tables at VDS = VGS and VSB = 0."""
+    vds = np.array(axes["vds"])
+    worst = 0.0
+    for row in range(len(axes["length"])):
+        for point, volts in enumerate(axes["vgs"][1:], start=1):
+            gds = np.interp(volts, vds, found["gds_w"][row, point, :, 0])
+            cdd = np.interp(volts, vds, found["cdd_w"][row, point, :, 0])
+            worst = max(worst, abs(complex(gds, 2 * math.pi * frequency * cdd)) * width * NOISE_LOAD)
+    return worst
+
+
+def resistor_lines(printed):
+    """Intercept and slope against the netlist's l of one section's ohms and farads, by kind and width."""
+    short, long = RESISTOR_LENGTHS
+    lines = {}
+    for kind in pdk.RESISTOR_SHEET:
+        lines[kind] = {}
+        for position, width in enumerate(pdk.RESISTOR_WIDTHS):
+            entry = {}
+            for quantity in ("ohms", "farads"):
+                low, high = (printed[f"{quantity}_{kind}_{position}_{index}"] for index in (0, 1))
+                if not 0 < low < high:
+                    raise TableError(f"{kind} {width:g} um: {quantity} of {low:.4g} at l = {short:g} um and {high:.4g} "
+                                     f"at l = {long:g} um do not rise from above 0")
+                slope = (high - low) / (long - short)
+                entry[quantity] = [low - slope * short, slope]
+            lines[kind][f"{width:g}"] = entry
+    return lines
+
+
+def save(place, corner, raw, axes, models, printed, frequency):
+    resistance, shares = {}, {}
+    noise = channel_noise(printed, corner.vdd)
     for kind in DEVICES:
         width = pdk.FINGER_WIDTH[kind]
         try:
@@ -172,9 +253,24 @@ def save(place, corner, raw, axes, models):
         for name, values in found.items():
             if not np.all(np.isfinite(values)):
                 raise TableError(f"{corner.name} {kind}: {name} is not finite at some points")
+
+        # CHANNEL NOISE
+        shares[kind] = load_share(found, axes, width, frequency)
+        if shares[kind] > LOAD_SHARE:
+            raise TableError(f"{corner.name} {kind}: the drain admittance times the {NOISE_LOAD:g} Ohm noise load "
+                             f"reaches {shares[kind]:.3g}, so the load does not take all of the noise current")
+        density = noise[kind] / width
+        if not np.all(np.isfinite(density)) or not np.all(density > 0):
+            raise TableError(f"{corner.name} {kind}: the drain current noise is not a positive number at some points")
+
         (place / kind).mkdir(parents=True, exist_ok=True)
         for name, values in found.items():
             np.save(place / kind / f"{name}.npy", values)
+        np.save(place / kind / f"{NOISE}.npy", density)
+    try:
+        lines = resistor_lines(printed)
+    except TableError as error:
+        raise TableError(f"{corner.name} {error}") from None
     header = {
         "corner": corner.name,
         "process": corner.process,
@@ -186,7 +282,15 @@ def save(place, corner, raw, axes, models):
         "finger_width_um": dict(pdk.FINGER_WIDTH),
         "series_ohm": resistance,  # of one finger, at each length
         "axes": axes,
-        "units": {**QUANTITIES, "length": "um", "vgs": "V", "vds": "V", "vsb": "V"},
+        "noise_frequency": frequency,
+        "noise_vgs": noise_axis(corner.vdd),
+        "noise_load_share": {kind: float(f"{share:.4g}") for kind, share in shares.items()},
+        "resistors": lines,
+        "resistor_bench": {"lengths_um": list(RESISTOR_LENGTHS), "volts": RESISTOR_VOLTS,
+                           "frequency": RESISTOR_FREQUENCY},
+        "units": {**QUANTITIES, NOISE: "A^2/Hz/um", "length": "um", "vgs": "V", "vds": "V", "vsb": "V",
+                  "noise_frequency": "Hz", "noise_vgs": "V",
+                  "resistors": "Ohm and F of one section, [intercept, slope per um of l]"},
         "ratios_start_at_vds": axes["vds"][1],
         "ratios": list(RATIOS),
         "magnitudes": "pfet voltages, currents and threshold are magnitudes",
@@ -197,15 +301,16 @@ def save(place, corner, raw, axes, models):
 
 
 # BUILD
-def build_corner(corner, folder=FOLDER):
+def build_corner(corner, frequency, folder=FOLDER):
     place = Path(folder) / corner.name
     if place.exists():
         shutil.rmtree(place)
     models = pdk.corner_models(corner.process, corner.res, corner.cap, corner.temp, {})
-    run = spice.prepare(place / "run", deck(corner, models))
-    spice.run(run)
+    run = spice.prepare(place / "run", deck(corner, models, noise_frequency=frequency))
+    log = spice.run(run)
     raw, axes = collect(run, corner)
-    save(place, corner, raw, axes, models)
+    printed = spice.figures(log, figure_names(corner.vdd), run / "run.log")
+    save(place, corner, raw, axes, models, printed, frequency)
     for path in run.glob("vsb*.raw"):
         path.unlink()
     return place
@@ -221,7 +326,9 @@ def build(spec, folder=FOLDER, jobs=None, names=None):
     jobs = jobs or len(corners)
     if jobs < 1:
         raise TableError(f"--jobs must be at least 1, not {jobs}")
-    return spice.each(lambda corner: build_corner(corner, folder), corners, jobs, (TableError, spice.SpiceError))
+    frequency = spec.band[0]
+    return spice.each(lambda corner: build_corner(corner, frequency, folder), corners, jobs,
+                      (TableError, spice.SpiceError))
 
 
 # BENCHMARK

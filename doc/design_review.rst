@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it and reported faults that they could show. A second review of the plan added two cases (R1 and R2 below), and the extractions of the layout added three (E1 to E3). Each finding keeps its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it and reported faults that they could show. A second review of the plan added two cases (R1 and R2 below), the extractions of the layout added three (E1 to E3), and the first run of the optimiser added one (S1). Each finding keeps its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -15,18 +15,18 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - 1
      - The switch to ``in`` was left out of the noise model. At the trip point it conducts through its nfet with little overdrive and with body effect, so noise_470 and noise_698 fail at ss_hot.
      - high
-     - The switch is sized for noise. The hand-budget switch of 24 um gave 2.09 nV/rtHz at ss_hot on the schematic (a schematic run of an uncommitted copy of sizing.json), so it is 48 um of nfet per unit (1.66 nV/rtHz, ``signoff sim signoff/tvws-rf-amp.toml ac --schematic`` at commit 28e9263). The device tables sweep VSB, and their switch lookup gives 561 Ohm for this switch at the ss_hot trip point, against 571 Ohm from an .op run (``make table-check`` at ec79199). That is above the 0.5 kOhm aimed for. The equations and the optimiser will hold the switch as a variable.
-     - ``signoff sim signoff/tvws-rf-amp.toml ac --schematic`` at ss_hot (designs/tvws-rf-amp/README.md), the noise rows on the extracted netlist in CI, and the switch resistance of the table check at every corner in CI. The model check and the bench check of eight transconductors behind 1 kOhm are not built yet.
+     - The design equations hold 4kT times the conductance of every switch, its gate pole and its capacitance, and the optimiser sizes both halves of both switches at every corner (design note "Design equations and sizing"). The device tables sweep VSB, and their switch lookup is within 2 % of an .op run at every corner (``make table-check``).
+     - The model check at every code at tt and ss_hot in CI, a unit test of the network arithmetic with eight transconductors behind 1 kOhm each against 4kT times 125 Ohm (``tests/test_model.py``), and the noise rows on the extracted netlist in CI. The bench check of the same circuit belongs to the benches issue.
    * - 2
      - gain_max_698 at ss_hot falls to about 12 dB with res low, 100 C and a real switch.
      - high
-     - The sizing is checked at every corner of the limits file. The schematic gives 14.28 dB at ss_hot. The device tables are built at each corner's own process, temperature and supply.
-     - gain_max_698 at ss_hot on the extracted netlist in CI. The model check at ss_hot is not built yet.
+     - The optimiser sizes against every corner of the limits file with 1 dB of gain margin at the worst one, with a wiring allowance fitted to an extracted run. The device tables, the resistor values and the noise table are built at each corner's own process, temperature and supply.
+     - The model check at ss_hot in CI, and gain_max_698 at ss_hot on the extracted netlist in CI.
    * - 3
      - Noise at codes 0 to 2 is larger than the enabled units alone predict, because disabled units are biased and ``vb`` noise reaches ``out``.
      - medium
-     - The ac testbench prints input-referred noise at every code (noise_cK_470_nv, noise_cK_698_nv). The equations with all eight units are not coded yet.
-     - The ac testbench in CI. The model check at every code is not built yet.
+     - The ac testbench prints input-referred noise at every code (noise_cK_470_nv, noise_cK_698_nv). The noise equation sums all eight units, every switch, the replica through vb and every resistor.
+     - The model check of the noise at every code in CI, and the planted bug that leaves the disabled units' noise out, which the model check must fail (``tests/test_model.py``).
    * - 4
      - A half-length load resistor moves code 3 gain by only 0.6 to 1.0 dB, so no gain row fails and the fault entry would fail CI.
      - high
@@ -45,8 +45,8 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - 7
      - Continuous widths cannot be drawn at a fixed finger width, and a replica in another model bin moves its trip point.
      - medium
-     - sizing.json holds whole finger counts and one finger width per device type. The schematic and the layout both read it. The device tables are swept at that finger width, and the table check refuses a sizing at another.
-     - ``tests/test_sizing.py``, ``tests/test_netlist.py`` and ``tests/test_tables.py``, and lvs in CI. The check at the rounded point belongs to the optimiser, not built yet.
+     - sizing.json holds whole finger counts and one finger width per device type. The optimiser rounds the relaxed counts, solves the load again and evaluates every row at the drawn point. The schematic and the layout both read it. The device tables are swept at that finger width, and the table check refuses a sizing at another.
+     - ``tests/test_optimise.py`` (whole counts, every row at the rounded point, the same sizing twice, an infeasible specification), ``tests/test_sizing.py``, ``tests/test_netlist.py`` and ``tests/test_tables.py``, and lvs in CI.
    * - 8
      - The LEF was written after sign-off, so sign-off judged a stale one.
      - medium
@@ -60,8 +60,8 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - 10
      - Cin left out the Miller term, so code 3 Cin is near 400 fF, not 159 fF.
      - medium
-     - Not built yet. Cgd(1 + A) goes into Cin for every code.
-     - The model check of Cin, not built yet.
+     - Cgd sits between each unit's gate and ``out`` in the model's network, so Cin carries the Miller term at every code.
+     - The model check of Cin at every code in CI (within 3 % of ngspice for the committed sizing). For that sizing the Miller term is about 6 % of Cin, because the switches hold most of it, so the planted bug that drops Cgd is caught on the reverse isolation, not on Cin.
    * - R1
      - A Verilog-A model that takes its noise from the code 3 figure is far too quiet at the low codes. On the extracted netlist at tt (``signoff run`` in a clean clone at commit e4eee65), the ac testbench gives 11.4 nV/rtHz at code 0 against 1.25 nV/rtHz at code 3 (470 MHz), a factor of 9.
      - medium
@@ -70,8 +70,8 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - R2
      - A fixed output pole of at least 1 GHz uses up the gain and current margins. We ran the ac testbench on the schematic (``signoff sim ... ac --schematic``) with a copy of sizing.json at commit 28e9263 whose load_up and load_down sections were raised from 2 to 3 and to 4. 1.5 times the load conductance (three sections a side) still left the pole near 0.93 GHz at ss_hot, lowered gain_max_698 there from 14.28 to 12.93 dB, and raised the ff_cold current from 6.52 to 7.01 mA. Twice the load conductance missed gain_max_698 (11.69 dB).
      - medium
-     - No fixed pole. The optimiser must choose the load from the binding gain, noise, step and current rows with their margins, and improve the stretch flatness only with what is left.
-     - Not built yet. The rule stands in the pending row of the optimiser.
+     - No fixed pole. The optimiser chooses the load with the other variables from the binding gain, noise, step and current rows with their margins, and lowers the stretch flatness only while every target margin still holds.
+     - The sizing report, which gives every row at every corner and the target margins that hold.
    * - E1
      - In the first sign-off run of the layout (``signoff run signoff/tvws-rf-amp.toml`` at commit 81fe20c), step 1 fell to 4.5 dB at ss_hot and 698 MHz. The off switch between ``in`` and a disabled gate carried 10.7 fF of strap coupling per unit, so ``in`` reached the gates that should sit at ``vb`` and lifted the code 0 gain by about 0.6 dB. The ``out`` wiring added about 150 fF, which took gain_max_698 at ss_hot down to 12.09 dB.
      - high
@@ -87,3 +87,8 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - medium
      - p+ tap strips tied to ``vss`` go between the capacitor's row pairs, as few as keep every point of its diffusion within 15 um of a tap. The capacitor keeps its fingers, width and length.
      - ``tests/test_narrow_drc.py`` runs the kit's DRC through ``signoff run ... --only drc`` on that narrow sizing, kept in ``tests/cases/narrow``. ``tests/test_decap.py`` checks the reach and the choice of strips.
+   * - S1
+     - The first run of the optimiser took units of 8 nfet and 4 pfet fingers and a 0.4 kOhm load. Every corner row held its margin, but the 30-sample Monte Carlo of the schematic gave step 1 from 5.23 to 7.40 dB (``signoff sim signoff/tvws-rf-amp.toml ac --schematic`` on that sizing, not committed). A vb offset of 10 mV shifted ``out`` by about 35 mV at code 0 and moved the code 0 gain by 2.2 dB in the model.
+     - high
+     - The optimiser also holds the Monte Carlo step rows at tt with vb moved either way by an offset that scales with the replica's width (15 mV for three 4 um fingers, fitted to two Monte Carlo runs), and the replica takes up to six fingers.
+     - The Monte Carlo rows of the sizing report, and the 30-sample step rows on the extracted netlist in CI.

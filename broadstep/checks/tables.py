@@ -4,6 +4,7 @@ from pathlib import Path
 
 from .. import lookup, pdk, spice
 from ..lookup import TableError
+from . import summary
 from ..render import render
 from ..sizing import Mos
 
@@ -121,10 +122,7 @@ def compare(corner, predicted, simulated):
 
 
 def worst(rows):
-    """The row furthest from its figure, counted in shares of its limit."""
-    if not rows:
-        raise TableError("no rows to judge")
-    return max(rows, key=lambda row: row.share)
+    return summary.worst(rows, TableError)
 
 
 def report(rows):
@@ -138,21 +136,13 @@ def report(rows):
             deviation, limit = f"{100 * row.deviation:.2f} %", f"{100 * row.limit:g} %"
         lines.append(f"| {row.corner} | {row.figure} | {unit} | {row.table:.5g} | {row.simulated:.5g} | {deviation} "
                      f"| {limit} | {'pass' if row.passed else 'FAIL'} |")
-    furthest = worst(rows)
-    failed = [row for row in rows if not row.passed]
-    lines += ["", f"Furthest from the table: {furthest.figure} at {furthest.corner}, "
-                  f"{100 * furthest.share:.0f} % of its limit."]
-    lines.append(f"{len(failed)} of {len(rows)} figures fail." if failed else f"All {len(rows)} figures pass.")
+    lines += summary.verdict(rows, TableError, "the table")
     return "\n".join(lines) + "\n"
 
 
 # RUN
 def check_corner(corner, sizing, tables_folder, folder):
-    tables = lookup.load(tables_folder, corner.name)
-    if (tables.header["process"], tables.header["temp"], tables.header["vdd"]) != (corner.process, corner.temp,
-                                                                                  corner.vdd):
-        raise TableError(f"{tables_folder}/{corner.name}: the tables were built for another {corner.name} "
-                         f"(process, temperature or supply differ), so build them again (make tables)")
+    tables = lookup.for_corner(tables_folder, corner)
     biases, predicted = predict(sizing, tables)
     models = pdk.corner_models(corner.process, corner.res, corner.cap, corner.temp, {})
     run = spice.prepare(Path(folder) / corner.name, deck(corner.name, models, corner.vdd, biases, predicted, sizing))

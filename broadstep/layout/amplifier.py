@@ -1,6 +1,6 @@
 import math
 from dataclasses import dataclass
-from itertools import combinations, permutations, product
+from itertools import combinations, permutations
 from pathlib import Path
 
 import gdstk
@@ -200,15 +200,31 @@ class Planner:
                     total += NEAR_COST
         return total
 
-    def best_row(self, index, tracks, memo):
-        key = (index, tuple(tracks[line] for line in self.touching[index]))
+    def row_costs(self, index, tracks, memo):
+        """The least cost of a row with its choice, and a floor under the cost of every choice, over the lines
+        placed so far.
+
+        A line only adds to a row's cost, and the lines that land on a rail only lengthen it, so the floors still
+        hold once more lines are placed. A choice whose floor already reaches the least cost found is not costed.
+        """
+        lines = [line for line in self.touching[index] if line in tracks]
+        key = (index, tuple(tracks[line] for line in lines))
         if key not in memo:
-            own = {line: tracks[line] for line in self.touching[index]}
-            memo[key] = min((self.cost(index, choice, own), choice) for choice in self.choices[self.names[index]])
+            choices = self.choices[self.names[index]]
+            floors = [0] * len(choices)
+            if lines:
+                floors = self.row_costs(index, {line: tracks[line] for line in lines[:-1]}, memo)[1]
+            own = {line: tracks[line] for line in lines}
+            best, costs = (math.inf, choices[0]), list(floors)
+            for number, choice in enumerate(choices):
+                if floors[number] < best[0]:
+                    costs[number] = self.cost(index, choice, own)
+                    best = min(best, (costs[number], choice))
+            memo[key] = (best, costs)
         return memo[key]
 
     def clash(self, tracks):
-        for first, second in permutations(LINES, 2):
+        for first, second in permutations(tracks, 2):
             if abs(tracks[first] - tracks[second]) == 1 and second in SHIELDED[first]:
                 if max(self.extents[first][0], self.extents[second][0]) <= min(self.extents[first][1], self.extents[second][1]):
                     return True
@@ -233,28 +249,46 @@ class Planner:
                 total += 1 - covered / (high - low)
         return total
 
+    def least_exposed(self, tracks, orders):
+        """The least exposure over every order that the lines still to place may take among those placed."""
+        placed = tuple(sorted(tracks, key=tracks.get))
+        if placed not in orders:
+            orders[placed] = min(self.exposed({line: rank for rank, line in enumerate(order)}) for order in permutations(LINES)
+                                 if [line for line in order if line in tracks] == list(placed))
+        return orders[placed]
+
+    def search(self, tracks, candidates, best, memo, orders):
+        """Place the lines in turn, in the order itertools.product takes them, and keep the first plan of the least total.
+
+        A partial plan is dropped once its floor reaches the best total so far. Keep the floor summed from the
+        same terms in the same order as the total, each no greater: rounding then cannot lift the floor of a
+        tied plan above its total.
+        """
+        line = LINES[len(tracks)]
+        for track in candidates[len(tracks)]:
+            placed = {**tracks, line: track}
+            if track in tracks.values() or self.clash(placed):
+                continue
+            total, chosen = EDGE_COST * self.least_exposed(placed, orders), {}
+            for index in range(len(ROWS)):
+                (cost, choice), _ = self.row_costs(index, placed, memo)
+                total += cost
+                if total == math.inf or (best is not None and total >= best[0]):
+                    break
+                chosen[self.names[index]] = choice
+            else:
+                if len(placed) < len(LINES):
+                    best = self.search(placed, candidates, best, memo, orders)
+                else:
+                    best = (total, placed, chosen)
+        return best
+
     def plan(self):
         # the slice's edge tracks stay free for the lines in the gaps between slices
         candidates = [[track for track in range(1, self.span)
                        if all(self.reach[self.names[index]][0] <= track <= self.reach[self.names[index]][1] for index, _ in self.spots[line])]
                       for line in LINES]
-        best, memo = None, {}
-        for picked in product(*candidates):
-            if len(set(picked)) < len(picked):
-                continue
-            tracks = dict(zip(LINES, picked))
-            if self.clash(tracks):
-                continue
-            total, chosen = EDGE_COST * self.exposed(tracks), {}
-            for index in range(len(ROWS)):
-                cost, choice = self.best_row(index, tracks, memo)
-                total += cost
-                if best is not None and total >= best[0]:
-                    break
-                chosen[self.names[index]] = choice
-            else:
-                if total < math.inf:
-                    best = (total, tracks, chosen)
+        best = self.search({}, candidates, None, {}, {})
         if best is None:
             raise LayoutError("no track plan connects the unit slice")
         return self.finish(best[1], best[2])

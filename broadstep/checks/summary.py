@@ -1,0 +1,14 @@
+def worst(rows, error):
+    """The row furthest from its reference, counted in shares of its limit."""
+    if not rows:
+        raise error("no rows to judge")
+    return max(rows, key=lambda row: row.share)
+
+
+def verdict(rows, error, reference):
+    """Closing lines of a check report: the furthest row and how many fail."""
+    furthest = worst(rows, error)
+    failed = [row for row in rows if not row.passed]
+    return ["", f"Furthest from {reference}: {furthest.figure} at {furthest.corner}, {100 * furthest.share:.0f} % of "
+                f"its limit.",
+            f"{len(failed)} of {len(rows)} figures fail." if failed else f"All {len(rows)} figures pass."]

@@ -2,7 +2,7 @@
 
 ```
 make          # build tvws-rf-amp from specs/tvws-rf-amp.toml and run its sign-off
-make test     # device tables, unit tests, then the table check, build and sign-off of every design
+make test     # device tables, unit tests, then the table check, model check, sizing, build and sign-off of every design
 ```
 
 broad-step sizes, draws and signs off a four-step RF variable-gain amplifier on SKY130 from one specification file. The amplifier is a complementary transconductor (nfet_01v8 and pfet_01v8), self-biased through a poly feedback resistor, split into eight gate-steered unit slices. Code k connects 2^k units to the input, so each gain step is close to 6 dB.
@@ -26,6 +26,8 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 |---|---|---|
 | device tables | `make tables` | `build/tables/CORNER/` |
 | table check | `make table-check DESIGN=NAME` | `build/NAME/table-check/report.md` |
+| sizing | `make size DESIGN=NAME` (checks the committed sizing), `make resize DESIGN=NAME` (writes it) | `build/NAME/sizing/`, `designs/NAME/sizing.json` and `sizing.md` |
+| model check | `make model-check DESIGN=NAME` | `build/NAME/model-check/report.md` |
 | schematic and testbenches | `broadstep netlist specs/NAME.toml` | `build/NAME/CELL.spice`, `build/NAME/benches/` |
 | layout | `broadstep layout specs/NAME.toml` | `build/NAME/gds/CELL.gds` |
 | sign-off | `signoff run signoff/NAME.toml` | `build/signoff/NAME/report.json` |
@@ -34,7 +36,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 The device tables hold gm/ID, intrinsic gain, current density, fT and the terminal capacitances of nfet_01v8 and pfet_01v8 at the drawn finger width, over L, VGS, VDS and VSB, at every corner of the specification. `broadstep.lookup` interpolates them, inverts gm/ID and gives switch resistances and trip points. The table check runs a separate ngspice deck at the unit's bias at every corner and fails when the tables are off. The design note "Device tables" in `doc/` gives the grid, the conventions and the figures.
 
-The sizing of each design is committed in `designs/NAME/sizing.json` as whole finger counts, one finger width per device type, and resistor sections and lengths. The schematic and the layout are both drawn from it.
+The sizing of each design is committed in `designs/NAME/sizing.json` as whole finger counts, one finger width per device type, and resistor sections and lengths. `broadstep size` writes it, with the sizing report `sizing.md` beside it, from the design equations and a scipy optimiser that holds every row of the specification at every corner. `make size` sizes the design again and fails when the committed files differ, and the schematic and the layout are both drawn from the committed file. The model check compares the design equations with ngspice on the schematic at tt and ss_hot for every code. The design note "Design equations and sizing" in `doc/` gives the model, the margins and the figures.
 
 While sizing, `signoff sim signoff/NAME.toml ac --schematic` runs the ac testbench on the schematic at every corner and on the mismatch samples in a few seconds.
 

@@ -1,6 +1,10 @@
 # tvws-rf-amp sizing
 
-`sizing.json` is set by schematic and extracted runs for now. The optimiser will replace it.
+`sizing.json` and the sizing report `sizing.md` are written by `broadstep size specs/tvws-rf-amp.toml` (`make resize`), and `make size` in CI fails when they differ from what the optimiser writes. The report gives the predicted figure of every row at every corner, the margins that hold and the predicted figures of the planted layout faults. The design note "Design equations and sizing" describes the model and the optimiser.
+
+## Hand sizing up to commit dfcd62c
+
+Before the optimiser, the sizing was set by schematic and extracted runs. The rest of this note records that sizing and the wire resistance study made with it, from which the model's wiring allowance was read. Its figures belong to that sizing (units of 3 nfet and 6 pfet fingers, a switch to `in` of 12 nfet and 2 pfet fingers, and 2.4 kOhm a side of load), not to the committed one.
 
 We started from the hand-budget point of the architecture that met the rows at ss_hot and ff_cold: units of 12 um nfet and 24 um pfet, a switch to `in` of 24 um nfet and 8 um pfet per unit, and Rup = Rdn = 1.2 kOhm. Rounded to whole fingers of 2 um (nfet) and 4 um (pfet), with one-finger switches to `vb`, that point missed step 3 at 470 MHz on the schematic at ss_hot (7.08 dB, `signoff sim signoff/tvws-rf-amp.toml ac --schematic` at commit b01b290). With two-finger switches to `vb` it also missed the noise rows (2.09 nV/rtHz at ss_hot, the same run on an uncommitted copy of sizing.json). The first extraction then showed two more misses (doc/design_review.rst, row E1). We changed five things, each checked with `signoff sim signoff/tvws-rf-amp.toml ac --schematic` and then with `signoff run`.
 
@@ -12,7 +16,7 @@ We started from the hand-budget point of the architecture that met the rows at s
 
 Rf is one res_xhigh_po section, 0.69 um wide and 3.17 um long (10.0 kOhm from the kit's model equations at 25 C). Rup and Rdn are each one res_high_po section 0.69 um wide and 3.975 um long (2.4 kOhm). The replica has one nfet and two pfet fingers, the same n:p ratio as a unit.
 
-## Schematic figures
+### Schematic figures
 
 Worst case over the five corners and the 30 mismatch samples, from `signoff sim signoff/tvws-rf-amp.toml ac --schematic` at commit 30297c5.
 
@@ -27,7 +31,7 @@ Worst case over the five corners and the 30 mismatch samples, from `signoff sim 
 | supply current | 6.03 mA | ff_cold | at most 8 mA |
 | flatness (stretch) | 1.87 dB | ss_hot | at most 1 dB |
 
-## Wire resistance
+### Wire resistance
 
 Magic's RC extraction puts the resistance of every wire, contact and gate finger between the schematic's devices. On the first layout this added 31 % to the code 3 noise at tt and took 8 % of the supply current. We cut it in the layout generator and kept the sizing.
 
@@ -78,7 +82,7 @@ The study (`make parasitics`, which runs `broadstep parasitics specs/tvws-rf-amp
 
 Noise is in nV/rtHz. Shares do not add up to 100 %, because the nets interact. At ss_hot, shorting `vdd` or `vb` alone raises the noise, and every wire shorted still leaves the C-only loss.
 
-### What is left
+#### What is left
 
 The plan asks for the RC netlist within 5 % of the schematic's noise and 3 % of its current at tt and at ss_hot. Only the ss_hot current comes close. Two things hold the rest, and neither yields to wiring at this sizing.
 
@@ -87,7 +91,7 @@ The plan asks for the RC netlist within 5 % of the schematic's noise and 3 % of 
 
 Narrower fingers cut the gate resistance with the square of the finger width, but the model gives a 2 um finger less current and more noise per um. We drew the nfets at 2 um and the pfets at 4 um from a copy of `sizing.json` at commit e6c65d2 (not committed). The RC netlist then came within 8.1 % of its own schematic at tt and 4.7 to 6.1 % at ss_hot, but its ss_hot noise was 1.814 and 1.840 nV/rtHz and its gain at 698 MHz 13.56 dB (`signoff sim signoff/tvws-rf-amp.toml ac --samples 0` on that copy), worse than the 4 um layout. The schematic of that copy had 1.732 and 1.734 nV/rtHz at ss_hot, and a schematic with 2 um fingers for both device types already has 1.766 nV/rtHz at 470 MHz at ss_hot (`signoff sim ... ac --schematic` on such a copy, netlist generator as at commit 3f4a6aa), more than the 4 um layout after extraction. We kept the 4 um fingers. Reaching 5 % at tt with them would take wider source diffusions with two contact columns and a gate model that sees the poly as distributed, which Magic's extraction does not.
 
-## Extracted figures
+### Extracted figures
 
 Code 3 gain, steps, supply current and noise on the extracted netlist (R and C), from `signoff run signoff/tvws-rf-amp.toml` through `.ci/run` in a clean clone at commit 710952b, whose layout is that of commit e6c65d2. Each run writes the full table to `build/signoff/tvws-rf-amp/spec/table.md`.
 

@@ -1,0 +1,71 @@
+# Design equations and sizing
+
+`broadstep size SPEC` sizes the unit slice, the gate switches, the replica and the load of the amplifier against every row of the specification at every corner, and writes `designs/NAME/sizing.json` and the sizing report `designs/NAME/sizing.md`. Both files are generated, and `make size` fails when the committed copies differ from what the optimiser writes, so the block that is drawn and signed off is always the optimiser's.
+
+## Model
+
+`broadstep.model` writes the block at one code and one corner as a small-signal network and solves it with numpy. Every figure comes from the device tables of that corner (see the note on the device tables).
+
+- The DC point comes first. vb is the trip point of the replica. The level of `out` (and of `in`, because Rf carries no current) is where the enabled units, the disabled units with their gates at vb and the load Rup and Rdn draw no net current. The supply current is the pfet current of the eight units and the replica plus the current of Rup.
+- Each unit is a transconductance gm with gds, Cgs, Cgd and the drain capacitance, read at its own bias. A disabled unit keeps its bias, its gds and its capacitance.
+- Each gate switch is a transmission gate. An on switch is its channel conductance at VDS = 0 with half its gate capacitance and its junction at each end. An off switch is the drain capacitance of its devices at each end.
+- The replica is a conductance gm + gds on vb, with the decoupling capacitor beside it.
+- Rf, Rup and Rdn are the corner's resistances from the tables, with their capacitance to the substrate split between their ends. The load on `out` is the specification's.
+- Noise sources are the channel noise of all sixteen unit devices and of the replica (from the noise table of each corner), 4kT times the conductance of every switch, and 4kT/R of every resistor. The noise at `out` with `in` held at AC ground is divided by the square of the gain.
+
+The solve gives the gain and the input admittance for 1 V on `in` (Cin is its imaginary part over omega, so the Miller term is in it), the noise, the reverse isolation with `out` driven through 50 Ohm and `in` terminated in 50 Ohm, and the bandwidth where the gain falls 3 dB below its value at 1 MHz. The gain steps are the differences of neighbouring codes. The gain at seven points across the band gives the flatness.
+
+The sizing report also gives the figures of the two layout faults of the specification: step 1 with S0's input nfet at half width, and the code 3 gain with Rup and Rdn at half length.
+
+### Wiring allowance
+
+The schematic holds no wiring, so the optimiser sizes with an allowance for the drawn block (`model.LAYOUT`). It was read from the extracted netlist of the layout at commit 710952b and fitted to that run's extracted figures.
+
+| node | allowance | source |
+|---|---|---|
+| out | 100 fF | fitted (Magic's capacitors on `out` add up to 53 fF) |
+| in | 60 fF | Magic's capacitors on `in` |
+| each unit gate | 22 fF, 85 Ohm in series | capacitors from the extraction, resistance fitted to the tt noise |
+| each unit device | 18 Ohm in its source | fitted to the code 3 gain |
+| in to each unit gate | 1.3 fF | strap coupling across the switch (design review, row E1) |
+| dummy fingers | 8 nfet on `out`, 4 nfet and 2 pfet on each gate | counted in the extracted netlist |
+
+With this allowance the model gave, for the sizing of commit 710952b, the code 3 gain of the extracted netlist within 0.15 dB at every corner (for example 14.18 dB against 14.06 dB at ss_hot and 698 MHz) and its noise within 4 % (1.807 against 1.761 nV/rtHz at ss_hot and 470 MHz). The figures of the extracted netlist are those of `signoff run` at commit 710952b. The allowance is held for a new sizing, so a sizing far from that one is only as good as the wiring it draws.
+
+### Mismatch
+
+The gain steps under mismatch move mostly with the offset of vb from the trip point of the disabled units. An offset shifts the DC level of `out` by several times its size at the low codes, and the gain of the code with one or two units on follows the bias. The model takes the Monte Carlo rows at tt with vb moved 15 mV either way for a replica of three 4 um fingers, scaled by one over the root of the replica's width. With that offset the model reached the widest steps of the 30-sample Monte Carlo of two sizings: 5.90 to 6.66 dB against 5.88 to 6.72 dB for the sizing of commit dfcd62c, and 5.11 to 7.17 dB against 5.23 to 7.40 dB for a trial sizing with units of 8 nfet and 4 pfet fingers and a 0.4 kOhm load. Both Monte Carlo runs were `signoff sim signoff/tvws-rf-amp.toml ac --schematic`. The trial sizing failed the Monte Carlo step rows, which is why the offset is in the optimiser (design review, row S1).
+
+## Optimiser
+
+The variables are the finger counts of the unit nfet and pfet and of the four switch devices, and the resistance of Rup and Rdn, which are equal so that `out` sits near the trip point and both share one resistor array. The replica takes the nearest drawable n:p ratio to the units' with at most six fingers, Rf is drawn for the specification's value at tt, and the decoupling capacitor and the control inverters are fixed.
+
+Every binding row at every corner, and the Monte Carlo step rows at both vb offsets, is a margin over its target:
+
+| limit | target margin at the worst corner |
+|---|---|
+| gain_max | 1 dB |
+| step | 0.5 dB |
+| noise | 10 % |
+| supply_current | 10 % |
+| isolation | 1 dB |
+
+SLSQP starts from a fixed point and maximises the smallest margin over target. Where every target holds, a second SLSQP run lowers the largest flatness at any code and corner while every target still holds, so the stretch row only takes what is left. The finger counts are then rounded. Every floor and ceiling of the relaxed counts is ranked by its smallest margin, the best three get the load solved again (the widest margin, then the flatness), and every row is evaluated again at the drawn point with the resistor lengths on the grid. Both the widest-margin point and the flattened point are rounded, and the winner is the one that holds every target, then the one with the lower flatness.
+
+A specification that no sizing meets ends with an error that names the row, the corner and the best figure reached, and nothing is written. The run is deterministic, with no random start.
+
+## Model check
+
+`make model-check` (in `make test`) runs the schematic with real switches in ngspice at tt and ss_hot, with the code stepped inside one deck per corner, and compares the model at every code.
+
+| figure | ngspice analysis | limit |
+|---|---|---|
+| gain at 470 and 698 MHz | .ac | 1 dB |
+| gain steps | from the .ac gains | 1 dB |
+| input-referred noise | .noise | 20 % |
+| Cin | Im(Yin)/omega from .ac | 20 % |
+| supply current | .op | 20 % |
+| reverse isolation | .ac on a second copy driven from `out` | 2 dB |
+| bandwidth | .ac sweep, 50 points a decade | 20 % |
+
+For the committed sizing every one of the 92 figures passes. The furthest were the noise at code 0 (6 % high at ss_hot, because the noise table is read at 470 MHz), Cin (3 %), the bandwidth (2 %), the gain and the isolation (0.09 dB) and the steps (0.01 dB) (`broadstep model-check specs/tvws-rf-amp.toml` on the sizing of this note). Three planted bugs in tests/faults/ must fail it: the disabled units' noise left out (caught on the code 0 noise), the step sign swapped (caught on every step), and the units' Cgd left out. The last is caught on the reverse isolation, not on Cin. The committed sizing's switches hold most of Cin, and its Miller term is about 6 % of it, inside the 20 % limit.
