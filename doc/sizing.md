@@ -52,7 +52,9 @@ Every binding row at every corner, and the Monte Carlo step rows at both vb offs
 
 SLSQP starts from a fixed point and maximises the smallest margin over target. Where every target holds, a second SLSQP run lowers the largest flatness at any code and corner while every target still holds, so the stretch row only takes what is left. The finger counts are then rounded. Every floor and ceiling of the relaxed counts is ranked by its smallest margin, the best three get the load solved again (the widest margin, then the flatness), and every row is evaluated again at the drawn point with the resistor lengths on the grid. Both the widest-margin point and the flattened point are rounded, and the winner is the one that holds every target, then the one with the lower flatness.
 
-A specification that no sizing meets ends with an error that names the row, the corner and the best figure reached, and nothing is written. The run is deterministic, with no random start.
+A specification that no sizing meets ends with an error that names the row, the corner and the best figure reached, and nothing is written. The run is deterministic, with no random start. It takes about 2.5 minutes on one core.
+
+For tvws-rf-amp the optimiser holds every target at every corner. The smallest margin is gain_max_698 at ss_hot, exactly its 1 dB target in the model (13.0 dB), and the extracted netlist gave 13.05 dB there (the note "tvws-rf-amp sizing", `signoff run` in CI at commit e31e695). The stretch flatness is 1.8 dB at ss_hot, so it is not met.
 
 ## Model check
 
@@ -68,4 +70,4 @@ A specification that no sizing meets ends with an error that names the row, the 
 | reverse isolation | .ac on a second copy driven from `out` | 2 dB |
 | bandwidth | .ac sweep, 50 points a decade | 20 % |
 
-For the committed sizing every one of the 92 figures passes. The furthest were the noise at code 0 (6 % high at ss_hot, because the noise table is read at 470 MHz), Cin (3 %), the bandwidth (2 %), the gain and the isolation (0.09 dB) and the steps (0.01 dB) (`broadstep model-check specs/tvws-rf-amp.toml` on the sizing of this note). Three planted bugs in tests/faults/ must fail it: the disabled units' noise left out (caught on the code 0 noise), the step sign swapped (caught on every step), and the units' Cgd left out. The last is caught on the reverse isolation, not on Cin. The committed sizing's switches hold most of Cin, and its Miller term is about 6 % of it, inside the 20 % limit.
+For the committed sizing every one of the 92 figures passes (`broadstep model-check specs/tvws-rf-amp.toml` at commit e31e695). The furthest were the noise at code 0 (6 % high at ss_hot and 698 MHz, where the noise table, read at 470 MHz only, is least exact), Cin (3 %), the bandwidth (2 %), the gain and the isolation (0.09 dB) and the steps (0.01 dB). Three planted bugs in tests/faults/ must fail it: the disabled units' noise left out (caught on the code 0 noise), the step sign swapped (caught on every step), and the units' Cgd left out. The last is caught on the reverse isolation, not on Cin. The committed sizing's switches hold most of Cin, and its Miller term is about 6 % of it, inside the 20 % limit.

@@ -91,7 +91,7 @@ The tests compare the tt and ss_hot tables at L = 1 um and VDS = 0.9 V with two 
 
 The test limits are 30 % and 20 %. The series resistance in each header is also held against rsh times nrs from the subcircuit parameters.
 
-The noise and resistor tables are held against hand figures in the same tests. The figures below come from `make tables` and `pytest tests/test_tables.py` on the revision that adds these tables.
+The noise and resistor tables are held against hand figures in the same tests. The figures below come from `make tables` and `pytest tests/test_tables.py` at commit e31e695, which added these tables.
 
 | corner | device | VGS = VDS | noise | gm | gamma = noise / (4 k T gm) |
 |---|---|---|---|---|---|

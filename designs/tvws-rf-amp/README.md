@@ -2,6 +2,22 @@
 
 `sizing.json` and the sizing report `sizing.md` are written by `broadstep size specs/tvws-rf-amp.toml` (`make resize`), and `make size` in CI fails when they differ from what the optimiser writes. The report gives the predicted figure of every row at every corner, the margins that hold and the predicted figures of the planted layout faults. The design note "Design equations and sizing" describes the model and the optimiser.
 
+## Extracted figures
+
+Code 3 gain, steps, supply current and noise on the extracted netlist (R and C) of the optimiser's sizing, from `signoff run signoff/tvws-rf-amp.toml` through `.ci/run` in a clean clone at commit e31e695.
+
+| corner | gain 470 MHz | gain 698 MHz | steps 1, 2, 3 at 470 MHz | steps 1, 2, 3 at 698 MHz | current | noise 470 MHz | noise 698 MHz |
+|---|---|---|---|---|---|---|---|
+| tt | 17.03 dB | 16.21 dB | 6.02, 6.09, 6.21 dB | 6.00, 6.06, 6.17 dB | 3.23 mA | 1.06 nV/rtHz | 1.04 nV/rtHz |
+| ss_hot | 14.90 dB | 13.05 dB | 6.07, 6.08, 6.17 dB | 5.99, 5.99, 6.05 dB | 1.93 mA | 1.66 nV/rtHz | 1.70 nV/rtHz |
+| ff_cold | 15.45 dB | 15.19 dB | 5.99, 6.04, 6.15 dB | 5.98, 6.03, 6.13 dB | 5.82 mA | 0.85 nV/rtHz | 0.81 nV/rtHz |
+| sf | 16.84 dB | 16.02 dB | 6.03, 6.10, 6.21 dB | 6.00, 6.08, 6.17 dB | 2.93 mA | 1.06 nV/rtHz | 1.03 nV/rtHz |
+| fs | 16.99 dB | 16.00 dB | 6.02, 6.07, 6.13 dB | 5.99, 6.02, 6.04 dB | 3.52 mA | 1.16 nV/rtHz | 1.15 nV/rtHz |
+
+The 30 mismatch samples at tt gave steps from 5.84 to 6.28 dB, reverse isolation was at least 41.6 dB (ss_hot), and the stretch flatness reached 1.85 dB at ss_hot. The block measures 6,982 um2, about 136 um by 51 um, so it meets the stretch area row but not the 60 um side goal of the plan. The IIP3 row is not measured yet.
+
+The model of the sizing report, with the wiring allowance read from the earlier layout, gave the code 3 gain within 0.13 dB and the noise within 3.5 % of these figures at every corner. Its supply current is 3 to 10 % above the extracted one, because the allowance leaves the DC drop in the source wiring out.
+
 ## Hand sizing up to commit dfcd62c
 
 Before the optimiser, the sizing was set by schematic and extracted runs. The rest of this note records that sizing and the wire resistance study made with it, from which the model's wiring allowance was read. Its figures belong to that sizing (units of 3 nfet and 6 pfet fingers, a switch to `in` of 12 nfet and 2 pfet fingers, and 2.4 kOhm a side of load), not to the committed one.
