@@ -276,10 +276,10 @@ def network(spec, tables, sized, code, layout=SCHEMATIC, narrowed=(), vb=None):
 
 
 def units(spec):
-    """Every unit with the codes that put its gate on `in`: slice k joins at code k, S0 is always on."""
+    """Every unit with the codes that put its gate on `in`."""
     found = []
     for index, count in enumerate(spec.slice_units):
-        found += [{"slice": index, "enabled": [code >= index for code in range(spec.codes)]}] * count
+        found += [{"slice": index, "enabled": [spec.enabled(index, code) for code in range(spec.codes)]}] * count
     return found
 
 

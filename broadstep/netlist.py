@@ -29,7 +29,7 @@ def units(spec):
 
 def codes(spec):
     """Bits per code: code k asserts b1 to bk."""
-    return [[1 if bit <= code else 0 for bit in range(1, spec.codes)] for code in range(spec.codes)]
+    return [[1 if spec.enabled(bit, code) else 0 for bit in range(1, spec.codes)] for code in range(spec.codes)]
 
 
 def schematic(spec, sizing):

@@ -93,6 +93,10 @@ class Spec:
     def units(self):
         return 2 ** (self.codes - 1)
 
+    def enabled(self, index, code):
+        """Slice `index` has its gates on `in` at `code`: bit k joins slice k at code k and above, S0 is always on."""
+        return code >= index
+
 
 def _table(data, key, where):
     value = data.get(key)

@@ -145,18 +145,17 @@ def worst(rows):
 
 
 def report(rows):
-    lines = ["| corner | figure | unit | model | ngspice | deviation | limit | result |",
-             "|---|---|---|---|---|---|---|---|"]
-    for row in rows:
+    def cells(row):
         limit, absolute = LIMITS[row.kind]
         if absolute:
             deviation, bound = f"{row.deviation:+.2f} dB", f"{limit:g} dB"
         else:
             deviation, bound = f"{100 * row.deviation:+.1f} %", f"{100 * limit:g} %"
-        lines.append(f"| {row.corner} | {row.figure} | {UNITS[row.kind]} | {row.predicted:.4g} | {row.simulated:.4g} "
-                     f"| {deviation} | {bound} | {'pass' if row.passed else 'FAIL'} |")
-    lines += summary.verdict(rows, CheckError, "ngspice")
-    return "\n".join(lines) + "\n"
+        return [row.corner, row.figure, UNITS[row.kind], f"{row.predicted:.4g}", f"{row.simulated:.4g}", deviation,
+                bound]
+
+    return summary.report(rows, CheckError, "ngspice",
+                          ("corner", "figure", "unit", "model", "ngspice", "deviation", "limit"), cells)
 
 
 def check_corner(spec, sized, corner, tables_folder, folder):

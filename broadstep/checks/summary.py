@@ -12,3 +12,11 @@ def verdict(rows, error, reference):
     return ["", f"Furthest from {reference}: {furthest.figure} at {furthest.corner}, {100 * furthest.share:.0f} % of "
                 f"its limit.",
             f"{len(failed)} of {len(rows)} figures fail." if failed else f"All {len(rows)} figures pass."]
+
+
+def report(rows, error, reference, columns, cells):
+    """A check report: a table line of `cells(row)` and the result for every row, then the verdict."""
+    lines = ["| " + " | ".join([*columns, "result"]) + " |", "|" + "---|" * (len(columns) + 1)]
+    for row in rows:
+        lines.append("| " + " | ".join([*cells(row), "pass" if row.passed else "FAIL"]) + " |")
+    return "\n".join(lines + verdict(rows, error, reference)) + "\n"

@@ -126,18 +126,16 @@ def worst(rows):
 
 
 def report(rows):
-    lines = ["| corner | figure | unit | table | ngspice | deviation | limit | result |",
-             "|---|---|---|---|---|---|---|---|"]
-    for row in rows:
-        unit = UNITS[kind_of(row.figure)]
+    def cells(row):
         if row.absolute:
             deviation, limit = f"{row.deviation * 1e3:.2f} mV", f"{row.limit * 1e3:g} mV"
         else:
             deviation, limit = f"{100 * row.deviation:.2f} %", f"{100 * row.limit:g} %"
-        lines.append(f"| {row.corner} | {row.figure} | {unit} | {row.table:.5g} | {row.simulated:.5g} | {deviation} "
-                     f"| {limit} | {'pass' if row.passed else 'FAIL'} |")
-    lines += summary.verdict(rows, TableError, "the table")
-    return "\n".join(lines) + "\n"
+        return [row.corner, row.figure, UNITS[kind_of(row.figure)], f"{row.table:.5g}", f"{row.simulated:.5g}",
+                deviation, limit]
+
+    return summary.report(rows, TableError, "the table",
+                          ("corner", "figure", "unit", "table", "ngspice", "deviation", "limit"), cells)
 
 
 # RUN
