@@ -30,11 +30,11 @@ The schematic holds no wiring, so the optimiser sizes with an allowance for the 
 | in to each unit gate | 1.3 fF | strap coupling across the switch (design review, row E1) |
 | dummy fingers | 8 nfet on `out`, 4 nfet and 2 pfet on each gate | counted in the extracted netlist |
 
-With this allowance the model gave, for the sizing of commit 710952b, the code 3 gain of the extracted netlist within 0.15 dB at every corner (for example 14.18 dB against 14.06 dB at ss_hot and 698 MHz) and its noise within 4 % (1.807 against 1.761 nV/rtHz at ss_hot and 470 MHz). The figures of the extracted netlist are those of `signoff run` at commit 710952b. The allowance is held for a new sizing, so a sizing far from that one is only as good as the wiring it draws.
+With this allowance the model (`model.corner_figures` with `model.LAYOUT` at commit da35d1b, on the sizing of commit 710952b) gave the code 3 gain of that sizing's extracted netlist within 0.15 dB at every corner (for example 14.17 dB against 14.06 dB at ss_hot and 698 MHz) and its noise within 3.5 % (1.807 against 1.761 nV/rtHz at ss_hot and 470 MHz). The figures of the extracted netlist are those of `signoff run` at commit 710952b. The allowance is held for a new sizing, so a sizing far from that one is only as good as the wiring it draws.
 
 ### Mismatch
 
-The gain steps under mismatch move mostly with the offset of vb from the trip point of the disabled units. An offset shifts the DC level of `out` by several times its size at the low codes, and the gain of the code with one or two units on follows the bias. The model takes the Monte Carlo rows at tt with vb moved 15 mV either way for a replica of three 4 um fingers, scaled by one over the root of the replica's width. With that offset the model reached the widest steps of the 30-sample Monte Carlo of two sizings: 5.90 to 6.66 dB against 5.88 to 6.72 dB for the sizing of commit dfcd62c, and 5.11 to 7.17 dB against 5.23 to 7.40 dB for a trial sizing with units of 8 nfet and 4 pfet fingers and a 0.4 kOhm load. Both Monte Carlo runs were `signoff sim signoff/tvws-rf-amp.toml ac --schematic`. The trial sizing failed the Monte Carlo step rows, which is why the offset is in the optimiser (design review, row S1).
+The gain steps under mismatch move mostly with the offset of vb from the trip point of the disabled units. An offset shifts the DC level of `out` by several times its size at the low codes, and the gain of the code with one or two units on follows the bias. The model takes the Monte Carlo rows at tt with vb moved 15 mV either way for a replica of three 4 um fingers, scaled by one over the root of the replica's width. With that offset the model (`optimise.evaluate` at commit da35d1b) reached the widest steps of the 30-sample Monte Carlo of two sizings: 5.90 to 6.66 dB against 5.88 to 6.72 dB for the sizing of commit dfcd62c, and 5.11 to 7.17 dB against 5.23 to 7.40 dB for a trial sizing with units of 8 nfet and 4 pfet fingers and a 0.4 kOhm load. Both Monte Carlo runs were `signoff sim signoff/tvws-rf-amp.toml ac --schematic`. The trial sizing failed the Monte Carlo step rows, which is why the offset is in the optimiser (design review, row S1).
 
 ## Optimiser
 
@@ -52,7 +52,7 @@ Every binding row at every corner, and the Monte Carlo step rows at both vb offs
 
 SLSQP starts from a fixed point and maximises the smallest margin over target. Where every target holds, a second SLSQP run lowers the largest flatness at any code and corner while every target still holds, so the stretch row only takes what is left. The finger counts are then rounded. Every floor and ceiling of the relaxed counts is ranked by its smallest margin, the best three get the load solved again (the widest margin, then the flatness), and every row is evaluated again at the drawn point with the resistor lengths on the grid. Both the widest-margin point and the flattened point are rounded, and the winner is the one that holds every target, then the one with the lower flatness.
 
-A specification that no sizing meets ends with an error that names the row, the corner and the best figure reached, and nothing is written. The run is deterministic, with no random start. It takes about 2.5 minutes on one core.
+A specification that no sizing meets ends with an error that names the row, the corner and the best figure reached, and nothing is written. The run is deterministic, with no random start. It takes about 2.5 minutes on one core (`make size` in CI at commit e31e695).
 
 For tvws-rf-amp the optimiser holds every target at every corner. The smallest margin is gain_max_698 at ss_hot, exactly its 1 dB target in the model (13.0 dB), and the extracted netlist gave 13.05 dB there (the note "tvws-rf-amp sizing", `signoff run` in CI at commit e31e695). The stretch flatness is 1.8 dB at ss_hot, so it is not met.
 
