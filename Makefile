@@ -6,10 +6,12 @@ DESIGNS := tvws-rf-amp
 CORNER ?= tt
 SAMPLES ?= 20
 
-.PHONY: all venv tables table-check tables-benchmark size resize model-check netlist layout build signoff parasitics \
+.PHONY: all venv tables table-check tables-benchmark size resize model-check netlist layout build signoff parasitics mc \
+	tone-reference tone-candidates \
 	test unit clean
 .PHONY: $(addprefix build-,$(DESIGNS)) $(addprefix signoff-,$(DESIGNS)) $(addprefix table-check-,$(DESIGNS)) \
-	$(addprefix size-,$(DESIGNS)) $(addprefix resize-,$(DESIGNS)) $(addprefix model-check-,$(DESIGNS))
+	$(addprefix size-,$(DESIGNS)) $(addprefix resize-,$(DESIGNS)) $(addprefix model-check-,$(DESIGNS)) \
+	bench-check $(addprefix bench-check-,$(DESIGNS))
 
 all: signoff
 
@@ -62,6 +64,12 @@ resize: resize-$(DESIGN)
 
 model-check: model-check-$(DESIGN)
 
+# BENCH CHECK
+$(addprefix bench-check-,$(DESIGNS)): bench-check-%: $(VENV)/installed
+	$(BIN)/broadstep bench-check specs/$*.toml
+
+bench-check: bench-check-$(DESIGN)
+
 # ONE DESIGN
 $(addprefix build-,$(DESIGNS)): build-%: size-%
 	$(BIN)/broadstep netlist specs/$*.toml
@@ -85,6 +93,26 @@ parasitics: build-$(DESIGN)
 	signoff extract signoff/$(DESIGN).toml
 	$(BIN)/broadstep parasitics specs/$(DESIGN).toml --corner $(CORNER)
 
+# TWO-TONE STEP STUDY
+# Outside CI: the references take hours of CPU on the RC netlist.
+tone-reference tone-candidates: tone-%: build-$(DESIGN)
+	signoff extract signoff/$(DESIGN).toml
+	$(BIN)/broadstep tone-study specs/$(DESIGN).toml --set $*
+
+# MONTE CARLO
+# signoff sim runs on every core unless told otherwise, so MC_JOBS holds it to two. The run has its own output
+# folder because signoff empties and locks the folder of each run, and another sim of ac may be using the usual one.
+MC_JOBS ?= 2
+MC_OUT = build/signoff/$(DESIGN).mc
+MC_SIM = $(strip signoff sim signoff/$(DESIGN).toml ac --corner tt --samples $(SAMPLES) -j $(MC_JOBS) --out $(MC_OUT) \
+	$(if $(filter 1,$(SCHEMATIC)),--schematic))
+
+# SAMPLES=N on the command line still takes precedence over this default of mc alone.
+mc: SAMPLES = 300
+mc: netlist $(if $(filter 1,$(SCHEMATIC)),,layout)
+	$(MC_SIM)
+	$(BIN)/broadstep mc-report specs/$(DESIGN).toml --values $(MC_OUT)/spec/values.csv --sim "$(MC_SIM)"
+
 # TESTS
 unit: tables
 	$(BIN)/pytest -q
@@ -93,6 +121,7 @@ test: unit
 	@status=0; for design in $(DESIGNS); do \
 		$(MAKE) --no-print-directory table-check-$$design || status=1; \
 		$(MAKE) --no-print-directory model-check-$$design || status=1; \
+		$(MAKE) --no-print-directory bench-check-$$design || status=1; \
 		$(MAKE) --no-print-directory signoff-$$design || status=1; \
 	done; exit $$status
 

@@ -3,7 +3,8 @@ import os
 import sys
 from pathlib import Path
 
-from . import lookup, model, netlist, optimise, parasitics, pdk, sizing, spec, spice, tables
+from . import lookup, model, netlist, optimise, parasitics, pdk, sizing, spec, spice, tables, tone, tone_study
+from .checks import montecarlo
 
 ROOT = Path.cwd()
 
@@ -51,7 +52,8 @@ def command_parasitics(arguments):
     if nets == []:
         raise parasitics.StudyError("--nets names no net")
     text = parasitics.study(specification, corner.name, models, build / f"{specification.cell}.spice", rc,
-                            build / "benches" / "ac.sp", build / "parasitics" / corner.name, nets, arguments.jobs)
+                            [build / "benches" / f"{bench}.sp" for bench in ("ac", "noise")],
+                            build / "parasitics" / corner.name, nets, arguments.jobs)
     print(text, end="")
 
 
@@ -109,9 +111,63 @@ def command_model_check(arguments):
     return own_check(arguments, model_check.check, "model-check")
 
 
+def command_bench_check(arguments):
+    from .checks import bench as bench_check
+
+    specification = spec.load(arguments.spec)
+    folder = Path("build", specification.name, "bench-check")
+    rows, text = bench_check.check(specification, folder, arguments.jobs)
+    print(text, end="")
+    print(f"wrote {folder / 'report.md'}")
+    return 0 if all(row.passed for row in rows) else 1
+
+
+def command_tone_figures(arguments):
+    specification = spec.load(arguments.spec)
+    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise tone.ToneError("no run folder: give --folder or set SIGNOFF_DIR")
+    plan = tone.Plan(*specification.tones, specification.tone_levels, specification.reference)
+    print(tone.report(plan, folder), end="")
+
+
+def command_mc_report(arguments):
+    specification = spec.load(arguments.spec)
+    config = arguments.config or Path("signoff", f"{specification.name}.toml")
+    folder = Path("build", specification.name, "mc")
+    print(montecarlo.write(specification, arguments.values, config, folder, arguments.sim), end="")
+    print(f"wrote {folder / 'report.md'}")
+
+
+def command_tone_study(arguments):
+    specification = spec.load(arguments.spec)
+    folder = Path("build", specification.name, "tone-study")
+    corners = arguments.corner or [corner.name for corner in specification.corners]
+    if arguments.set == "reference":
+        settings = tone_study.reference_settings([name for name in ("tt", "ss_hot") if name in corners] or corners)
+    else:
+        settings = tone_study.candidate_settings(corners)
+    netlists = {"schematic": Path("build", specification.name, f"{specification.cell}.spice"),
+                "rc": arguments.netlist or Path("build", "extracted", f"{specification.cell}.spice")}
+    if arguments.analyse:
+        tone_study.reanalyse(specification, settings, folder)
+        failures = []
+    else:
+        _, failures = tone_study.study(specification, settings, netlists, folder, arguments.jobs)
+    text = tone_study.table(tone_study.collect(folder))
+    (folder / "table.md").write_text(text)
+    print(text, end="")
+    for failure in failures:
+        print(f"did not finish: {failure}", file=sys.stderr)
+    print(f"wrote {folder / 'table.md'}")
+    return 1 if failures else 0
+
+
 COMMANDS = {"check": command_check, "netlist": command_netlist, "layout": command_layout,
             "parasitics": command_parasitics, "tables": command_tables, "table-check": command_table_check,
-            "tables-benchmark": command_tables_benchmark, "size": command_size, "model-check": command_model_check}
+            "tables-benchmark": command_tables_benchmark, "size": command_size, "model-check": command_model_check,
+            "tone-figures": command_tone_figures, "tone-study": command_tone_study, "mc-report": command_mc_report,
+            "bench-check": command_bench_check}
 
 
 def main(argv=None):
@@ -142,11 +198,30 @@ def main(argv=None):
     checked = commands.add_parser("model-check", help="design equations against ngspice at tt and ss_hot")
     checked.add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
     checked.add_argument("--jobs", type=int, help="parallel ngspice runs, one a corner by default")
+    benched = commands.add_parser("bench-check", help="the testbenches on stand-ins of known answer at tt")
+    benched.add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
+    benched.add_argument("--jobs", type=int, help="parallel ngspice runs, two by default")
+    figured = commands.add_parser("tone-figures", help="IIP3 and slopes from the records of a tone testbench run")
+    figured.add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
+    figured.add_argument("--folder", type=Path, help="run folder, $SIGNOFF_DIR by default")
+    spread = commands.add_parser("mc-report", help="spread of the gain steps over the mismatch samples of a sim")
+    spread.add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
+    spread.add_argument("--values", type=Path, required=True, help="spec/values.csv of a signoff sim run")
+    spread.add_argument("--config", type=Path, help="signoff configuration, signoff/NAME.toml by default")
+    spread.add_argument("--sim", help="the signoff sim command that wrote the values, for the report")
+    studied = commands.add_parser("tone-study", help="IIP3 of the tone testbench at fine and candidate time steps")
+    studied.add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
+    studied.add_argument("--set", choices=("reference", "candidates"), required=True)
+    studied.add_argument("--corner", action="append", help="this corner only, may be given again")
+    studied.add_argument("--netlist", type=Path, help="RC netlist, build/extracted/CELL.spice by default")
+    studied.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
+    studied.add_argument("--analyse", action="store_true", help="analyse the records of finished runs again")
     arguments = parser.parse_args(argv)
     try:
         status = COMMANDS[arguments.command](arguments)
     except (spec.SpecError, sizing.SizingError, pdk.KitError, parasitics.StudyError, spice.SpiceError,
-            lookup.TableError, model.ModelError, optimise.SizingFailed) as error:
+            lookup.TableError, model.ModelError, optimise.SizingFailed, tone.ToneError,
+            tone_study.StudyError, montecarlo.MonteCarloError) as error:
         print(f"broadstep: {error}", file=sys.stderr)
         return 1
     return status or 0

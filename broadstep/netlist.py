@@ -1,8 +1,11 @@
 from pathlib import Path
 
+from . import tone as tones
 from .render import render
 
 PORTS_HEAD = ("in", "out")
+BENCHES = ("ac", "noise", "iso", "tone")
+TONE = {"step": 100e-12, "settle": 50e-9, "periods": 1, "options": "method=trap"}  # the step study chose these
 
 
 def ports(spec):
@@ -37,15 +40,18 @@ def schematic(spec, sizing):
                   units=units(spec), d=sizing.devices, decap=sizing.decap, r=sizing.resistors)
 
 
-def bench(name, spec):
+def bench(name, spec, tone=None, levels=None):
+    """A testbench deck. The tone testbench takes its step settings and, for a study, a subset of its levels."""
     low, high = spec.band
     dut = {"vss": "0"}
-    iso = {"in": "in_iso", "out": "out_iso", "vdd": "vdd_iso", "vss": "0"}
+    tone = tone or TONE
+    plan = tones.Plan(*spec.tones, spec.tone_levels, spec.reference)
     return render(f"{name}.sp.j2", cell=spec.cell, design=spec.name, bits=spec.codes - 1,
                   dut_nets=[dut.get(port, port) for port in ports(spec)],
-                  iso_nets=[iso.get(port, port) for port in ports(spec)],
                   codes=codes(spec), low=low, high=high, low_mhz=round(low / 1e6), high_mhz=round(high / 1e6),
-                  points=int(round((high - low) / 4e6)) + 1)
+                  points=int(round((high - low) / 4e6)) + 1, reference=spec.reference, tones=spec.tones,
+                  levels=[(index, plan.amplitude(spec.tone_levels[index]))
+                          for index in (range(len(spec.tone_levels)) if levels is None else levels)], **tone)
 
 
 def write(spec, sizing, folder):
@@ -53,7 +59,7 @@ def write(spec, sizing, folder):
     (folder / "benches").mkdir(parents=True, exist_ok=True)
     written = [folder / f"{spec.cell}.spice"]
     written[0].write_text(schematic(spec, sizing))
-    for name in ("ac",):
+    for name in BENCHES:
         path = folder / "benches" / f"{name}.sp"
         path.write_text(bench(name, spec))
         written.append(path)

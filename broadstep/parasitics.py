@@ -113,21 +113,38 @@ def shorted(extracted, nets):
 
 # RUNS
 def deck(title, models, bench):
-    """Title, models and the bench body, for a run folder that holds its netlist as cell.spice."""
+    """Title, models and the bench body, for a run folder inside the variant folder that holds cell.spice."""
     body = bench.split("\n", 1)[1] if "\n" in bench else ""
     # KLU, as signoff runs the extracted netlist, so the figures here match sign-off
-    header = [f"* {title}", *models, ".option seed=1 klu", ".include cell.spice"]
+    header = [f"* {title}", *models, ".option seed=1 klu", ".include ../cell.spice"]
     return "\n".join(header) + "\n" + body
 
 
-def simulate(folder, wanted):
+def simulate(folder):
     log = spice.run(folder)
-    return spice.figures(log, wanted, folder / "run.log")
+    return spice.figures(log, [], folder / "run.log")
 
 
-def run_all(folders, wanted, jobs):
+def run_all(folders, jobs):
     """Figures of every run folder in order. A failure stops runs that have not started yet."""
-    return spice.each(lambda folder: simulate(folder, wanted), folders, jobs, spice.SpiceError)
+    return spice.each(simulate, folders, jobs, spice.SpiceError)
+
+
+def merged(variant, runs, wanted):
+    """One variant's figures from the runs of its benches, given as bench: figures."""
+    found, source = {}, {}
+    for bench, figures in runs.items():
+        for name, value in figures.items():
+            if name in found:
+                raise spice.SpiceError(f"{variant}: {name} is printed twice, by the {source[name]} and the {bench} "
+                                       f"bench")
+            found[name], source[name] = value, bench
+    for name in wanted:
+        if name not in found:
+            raise spice.SpiceError(f"{variant}: no bench printed {name} (ran {', '.join(runs)})")
+        if not math.isfinite(found[name]):
+            raise spice.SpiceError(f"{variant}/{source[name]}/run.log: {name} is not a finite number")
+    return found
 
 
 # SHARES
@@ -204,18 +221,20 @@ def table(spec, corner, rows, nets, left_out):
 
 
 # STUDY
-def study(spec, corner, models, schematic, netlist, bench, folder, nets=None, jobs=1):
-    """Run the schematic, the RC netlist and its shorted copies, and return the table, also written to table.md."""
+def study(spec, corner, models, schematic, netlist, benches, folder, nets=None, jobs=1):
+    """Run every bench on the schematic, the RC netlist and its shorted copies, and return the table, also
+    written to table.md."""
     if jobs < 1:
         raise StudyError(f"--jobs must be at least 1, not {jobs}")
     if not shutil.which("ngspice"):
         raise StudyError("ngspice is not on PATH")
+    benches = {Path(path).stem: path for path in benches}
     inputs = {}
-    for path, maker in ((schematic, "broadstep netlist"), (bench, "broadstep netlist")):
+    for path in (schematic, *benches.values()):
         try:
             inputs[path] = Path(path).read_text()
         except FileNotFoundError:
-            raise StudyError(f"{path}: no such file ({maker} writes it)") from None
+            raise StudyError(f"{path}: no such file (broadstep netlist writes it)") from None
 
     extracted = read(netlist, spec.cell)
     if nets is None:
@@ -228,6 +247,7 @@ def study(spec, corner, models, schematic, netlist, bench, folder, nets=None, jo
     studied = [net for net in asked if net in extracted.wires]
     left_out = [net for net in asked if net not in extracted.wires]
 
+    # variant netlists, one run folder a bench
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -235,16 +255,18 @@ def study(spec, corner, models, schematic, netlist, bench, folder, nets=None, jo
                 "shorted": shorted(extracted, extracted.wires)}
     for net in studied:
         variants[f"nets/{net}"] = shorted(extracted, [net])
+    runs = []
     for name, text in variants.items():
-        place = folder / name
-        place.mkdir(parents=True)
-        (place / "cell.spice").write_text(text)
-        (place / ".spiceinit").write_text(spice.SPICEINIT)
-        (place / "run.sp").write_text(deck(f"{spec.cell} wire resistance study, {name} at {corner}", models, inputs[bench]))
+        (folder / name).mkdir(parents=True)
+        (folder / name / "cell.spice").write_text(text)
+        for bench, path in benches.items():
+            title = f"{spec.cell} wire resistance study, {bench} testbench on {name} at {corner}"
+            runs.append(spice.prepare(folder / name / bench, deck(title, models, inputs[path])))
 
     names = Names.of(spec)
     wanted = [names.noise_low, names.noise_high, names.gain_low, names.gain_high, names.current]
-    found = run_all([folder / name for name in variants], wanted, jobs)
-    text = table(spec, corner, dict(zip(variants, found)), studied, left_out)
+    found = iter(run_all(runs, jobs))
+    rows = {name: merged(folder / name, {bench: next(found) for bench in benches}, wanted) for name in variants}
+    text = table(spec, corner, rows, studied, left_out)
     (folder / "table.md").write_text(text)
     return text

@@ -44,6 +44,9 @@ LIMIT_QUANTITIES = {
 }
 
 
+TONE_HEADROOM = 10.0  # dB from the upper tone level to the IIP3 limit
+
+
 class SpecError(Exception):
     pass
 
@@ -79,6 +82,7 @@ class Spec:
     feedback: float
     tones: tuple[float, float]
     reference: float
+    tone_levels: tuple
     samples: int
     seed: int
     limits: dict
@@ -186,6 +190,15 @@ def _corners(data):
     return tuple(corners)
 
 
+def _tone_levels(tone):
+    """The two input levels of the tone testbench, dBm a tone."""
+    power = quantity(tone, "power", "power level", "two_tone")
+    rise = quantity(tone, "rise", "ratio", "two_tone")
+    if rise <= 0:
+        raise SpecError(f"two_tone: 'rise' must be above 0 dB, it is {rise:g} dB")
+    return (power, power + rise)
+
+
 def parse(text, origin="specification"):
     try:
         data = tomllib.loads(text)
@@ -228,6 +241,7 @@ def parse(text, origin="specification"):
         feedback=quantity(gain, "feedback", "resistance", "gain"),
         tones=(quantity(tone, "first", "frequency", "two_tone"), quantity(tone, "second", "frequency", "two_tone")),
         reference=quantity(tone, "reference", "resistance", "two_tone"),
+        tone_levels=_tone_levels(tone),
         samples=samples,
         seed=_plain(mismatch, "seed", int, "mismatch"),
         limits=_limits(data),
@@ -235,6 +249,10 @@ def parse(text, origin="specification"):
     )
     if spec.tones[0] >= spec.tones[1]:
         raise SpecError("two_tone: the first tone must lie below the second")
+    headroom = spec.limits["iip3"].low - spec.tone_levels[1] if spec.limits["iip3"].low is not None else math.inf
+    if headroom < TONE_HEADROOM:
+        raise SpecError(f"two_tone: the upper level, {spec.tone_levels[1]:g} dBm a tone, must lie at least "
+                        f"{TONE_HEADROOM:g} dB below the IIP3 limit, so that the IM3 product grows as the cube")
     return spec
 
 

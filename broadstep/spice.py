@@ -32,20 +32,27 @@ def prepare(folder, deck):
 
 def run(folder):
     """Run run.sp in its folder, keep the log as run.log and return it."""
+    return timed(folder)[0]
+
+
+def timed(folder):
+    """run(), and the CPU seconds that ngspice took."""
     if not shutil.which("ngspice"):
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "OMP_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
+    with open(folder / "run.log", "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log_file,
+                                   stderr=subprocess.STDOUT, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = (folder / "run.log").read_text(errors="replace")
     errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
-    if done.returncode:
-        raise SpiceError(f"{folder / 'run.log'}: ngspice ended with status {done.returncode}"
+    if process.returncode:
+        raise SpiceError(f"{folder / 'run.log'}: ngspice ended with status {process.returncode}"
                          + (f" ({errors[0]})" if errors else ""))
     if errors:
         raise SpiceError(f"{folder / 'run.log'}: ngspice reports {errors[0]!r}")
-    return log
+    return log, usage.ru_utime + usage.ru_stime
 
 
 def each(work, items, jobs, errors):

@@ -105,4 +105,17 @@ def test_bench_band_edges(design):
     for code in range(4):
         assert f"gain_c{code}_470_db" in text and f"gain_c{code}_698_db" in text and f"idd_c{code}_ma" in text
     assert "xdut in out b1 b2 b3 vdd 0 tvws_rf_amp" in text
-    assert "xiso in_iso out_iso b1 b2 b3 vdd_iso 0 tvws_rf_amp" in text
+    iso = netlist.bench("iso", read)
+    assert "ac lin 58 470000000.0 698000000.0" in iso and iso.count(" tvws_rf_amp\n") == 1
+    assert "noise v(out) vsrc lin 2 470000000.0 698000000.0" in netlist.bench("noise", read)
+
+
+def test_tone_bench_frequencies_and_levels(design):
+    read, _ = design
+    text = netlist.bench("tone", read)
+    assert "sin(0 {amp} 673000000)" in text and "sin(0 {amp} 675600000)" in text
+    assert "IM3 products at 670.4 and 678.2 MHz" in text and "a beat period of 384.615 ns" in text
+    assert ".param amp=0.01\n" in text and "alterparam amp=0.01995262315" in text
+    assert "tran 1e-10 4.346153846e-07 5e-08 1e-10" in text
+    assert "write tone_0.raw v(out)" in text and "write tone_1.raw v(out)" in text
+    assert [line for line in text.splitlines() if line.startswith("vb")] == [f"vb{bit} b{bit} 0 {{vdd}}" for bit in (1, 2, 3)]

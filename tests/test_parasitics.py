@@ -17,13 +17,15 @@ WIRE_OHM = 200.0  # Rw0 of extracted.spice
 
 @pytest.fixture
 def project(tmp_path, monkeypatch):
-    """A project tree of stand-ins: the schematic, its RC netlist and the ac testbench of tvws-rf-amp."""
+    """A project tree of stand-ins: the schematic and its RC netlist, with the ac and noise testbenches of
+    tvws-rf-amp."""
     read = spec.load(SPEC)
     (tmp_path / "specs").mkdir()
     shutil.copy(SPEC, tmp_path / "specs")
     benches = tmp_path / "build" / read.name / "benches"
     benches.mkdir(parents=True)
-    (benches / "ac.sp").write_text(netlist.bench("ac", read))
+    for bench in ("ac", "noise"):
+        (benches / f"{bench}.sp").write_text(netlist.bench(bench, read))
     shutil.copy(CASES / "schematic.spice", tmp_path / "build" / read.name / f"{read.cell}.spice")
     (tmp_path / "build" / "extracted").mkdir()
     shutil.copy(CASES / "extracted.spice", tmp_path / "build" / "extracted" / f"{read.cell}.spice")
@@ -36,8 +38,10 @@ def study(*options):
 
 
 def logged(folder):
-    wanted = ["noise_470_nv", "noise_698_nv", "idd_c3_ma"]
-    return spice.figures((folder / "run.log").read_text(), wanted, folder)
+    found = {}
+    for bench in ("ac", "noise"):
+        found.update(spice.figures((folder / bench / "run.log").read_text(), [], folder / bench))
+    return found
 
 
 # HAND CALCULATION
@@ -115,14 +119,15 @@ def test_bad_input_fails_before_any_run(tools, project, capsys, case, options, m
     assert not (project / "build" / "tvws-rf-amp" / "parasitics").exists()
 
 
-@pytest.mark.parametrize("bench, schematic, message", [
-    ("quiet.sp", None, "the bench printed no noise_470_nv"),
-    ("twice.sp", None, "noise_470_nv is printed twice"),
-    (None, "unreadable.spice", "schematic/run.log: ngspice"),
+@pytest.mark.parametrize("bench, case, schematic, message", [
+    ("noise.sp", "quiet.sp", None, "schematic: no bench printed noise_470_nv (ran ac, noise)"),
+    ("noise.sp", "twice.sp", None, "schematic: idd_c3_ma is printed twice, by the ac and the noise bench"),
+    ("ac.sp", "combined.sp", None, "schematic: noise_470_nv is printed twice, by the ac and the noise bench"),
+    (None, None, "unreadable.spice", "schematic/ac/run.log: ngspice"),
 ])
-def test_bad_run_fails(tools, project, capsys, bench, schematic, message):
+def test_bad_run_fails(tools, project, capsys, bench, case, schematic, message):
     if bench:
-        shutil.copy(CASES / bench, project / "build" / "tvws-rf-amp" / "benches" / "ac.sp")
+        shutil.copy(CASES / case, project / "build" / "tvws-rf-amp" / "benches" / bench)
     if schematic:
         shutil.copy(CASES / schematic, project / "build" / "tvws-rf-amp" / "tvws_rf_amp.spice")
     assert study() == 1
@@ -131,16 +136,42 @@ def test_bad_run_fails(tools, project, capsys, bench, schematic, message):
     assert message in error
 
 
-def test_missing_schematic_fails(tools, project, capsys):
-    (project / "build" / "tvws-rf-amp" / "tvws_rf_amp.spice").unlink()
+@pytest.mark.parametrize("missing", ["tvws_rf_amp.spice", "benches/noise.sp", "benches/ac.sp"])
+def test_missing_input_fails(tools, project, capsys, missing):
+    (project / "build" / "tvws-rf-amp" / missing).unlink()
     assert study() == 1
-    assert "tvws_rf_amp.spice: no such file (broadstep netlist writes it)" in capsys.readouterr().err
+    assert f"{missing}: no such file (broadstep netlist writes it)" in capsys.readouterr().err
+    assert not (project / "build" / "tvws-rf-amp" / "parasitics").exists()
 
 
 def test_missing_ngspice_fails(tools, project, capsys, monkeypatch):
     monkeypatch.setenv("PATH", "")
     assert study() == 1
     assert capsys.readouterr().err == "broadstep: ngspice is not on PATH\n"
+
+
+# MERGING
+def test_figures_of_both_benches_merge():
+    runs = {"ac": {"gain_c3_470_db": 18.0, "flat_c3_db": 0.4}, "noise": {"noise_470_nv": 1.1, "noise_c0_470_nv": 2.0}}
+    assert parasitics.merged("rc", runs, ["noise_470_nv", "gain_c3_470_db"]) == {**runs["ac"], **runs["noise"]}
+
+
+@pytest.mark.parametrize("order", [("ac", "noise"), ("noise", "ac")])
+def test_figure_of_both_benches_fails_in_either_order(order):
+    runs = {"ac": {"idd_c3_ma": 2.9, "gain_c3_470_db": 18.0}, "noise": {"noise_470_nv": 1.1, "idd_c3_ma": 3.1}}
+    with pytest.raises(spice.SpiceError, match=f"rc: idd_c3_ma is printed twice, by the {order[0]} and the "
+                                               f"{order[1]} bench"):
+        parasitics.merged("rc", {bench: runs[bench] for bench in order}, ["noise_470_nv"])
+
+
+@pytest.mark.parametrize("wanted, message", [
+    (["noise_698_nv"], re.escape("rc: no bench printed noise_698_nv (ran ac, noise)")),
+    (["gain_c3_470_db"], "rc/ac/run.log: gain_c3_470_db is not a finite number"),
+])
+def test_missing_or_garbled_figure_fails(wanted, message):
+    runs = {"ac": {"gain_c3_470_db": math.nan}, "noise": {"noise_470_nv": 1.1}}
+    with pytest.raises(spice.SpiceError, match=message):
+        parasitics.merged("rc", runs, wanted)
 
 
 # SHARES

@@ -40,10 +40,21 @@ def test_reads_default_specification():
     (broken("codes = 4", "codes = 4.5"), "must be a whole number"),
     (broken('process = "ss"', 'process = "nokit"'), "process 'nokit' is not one of"),
     (broken('low = {value = 470, unit = "MHz"}', 'low = {value = 700, unit = "MHz"}'), "low must be positive and below high"),
+    (broken('rise = {value = 6, unit = "dB"}', 'rise = {value = 0, unit = "dB"}'), "'rise' must be above 0 dB"),
+    (broken('rise = {value = 6, unit = "dB"}', 'rise = {value = -6, unit = "dB"}'), "'rise' must be above 0 dB"),
+    (broken('rise = {value = 6, unit = "dB"}\n', ''), "missing key 'rise'"),
+    (broken('power = {value = -30, unit = "dBm"}', 'power = {value = -30, unit = "dB"}'), "is a power level"),
+    (broken('power = {value = -30, unit = "dBm"}', 'power = {value = -20.9, unit = "dBm"}'), "at least 10 dB below"),
 ])
 def test_bad_input_fails_with_its_message(text, message):
     with pytest.raises(spec.SpecError, match=re.escape(message)):
         spec.parse(text)
+
+
+def test_tone_levels_just_inside_their_headroom():
+    read = spec.parse(broken('power = {value = -30, unit = "dBm"}', 'power = {value = -21, unit = "dBm"}'))
+    assert read.tone_levels == pytest.approx((-21, -15))
+    assert spec.load(ROOT / "specs" / "tvws-rf-amp.toml").tone_levels == pytest.approx((-30, -24))
 
 
 def test_missing_file_fails(tmp_path):

@@ -1,4 +1,4 @@
-* Test-only bench that prints the code 3 gain and current but no noise
+* Test-only noise bench that runs the code 3 noise analysis and prints nothing
 vdd vdd 0 {vdd}
 vb1 b1 0 {vdd}
 vb2 b2 0 {vdd}
@@ -8,14 +8,7 @@ cblock src in 10n
 xdut in out b1 b2 b3 vdd 0 tvws_rf_amp
 cload out 0 {cload}
 .control
-op
-let idd = -1000*i(vdd)
-echo "idd_c3_ma = $&idd"
-ac lin 58 470e6 698e6
-let gain_db = 20*log10(abs(v(out))/abs(v(in)))
-let gain_low = gain_db[0]
-let gain_high = gain_db[57]
-echo "gain_c3_470_db = $&gain_low"
-echo "gain_c3_698_db = $&gain_high"
+option sparse
+noise v(out) vsrc lin 2 470e6 698e6
 .endc
 .end

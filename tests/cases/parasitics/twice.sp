@@ -1,4 +1,4 @@
-* Test-only bench that prints the code 3 noise at 470 MHz twice
+* Test-only noise bench that prints the code 3 supply current as well, which the ac bench also prints
 vdd vdd 0 {vdd}
 vb1 b1 0 {vdd}
 vb2 b2 0 {vdd}
@@ -11,18 +11,11 @@ cload out 0 {cload}
 op
 let idd = -1000*i(vdd)
 echo "idd_c3_ma = $&idd"
-ac lin 58 470e6 698e6
-let gain_db = 20*log10(abs(v(out))/abs(v(in)))
-let gain_low = gain_db[0]
-let gain_high = gain_db[57]
-echo "gain_c3_470_db = $&gain_low"
-echo "gain_c3_698_db = $&gain_high"
 option sparse
 noise v(out) vsrc lin 2 470e6 698e6
 let noise_low = 1e9*noise1.inoise_spectrum[0]
 let noise_high = 1e9*noise1.inoise_spectrum[1]
 echo "noise_470_nv = $&noise_low"
 echo "noise_698_nv = $&noise_high"
-echo "noise_470_nv = $&noise_low"
 .endc
 .end

@@ -2,7 +2,7 @@
 
 ```
 make          # build tvws-rf-amp from specs/tvws-rf-amp.toml and run its sign-off
-make test     # device tables, unit tests, then the table check, model check, sizing, build and sign-off of every design
+make test     # device tables, unit tests, then the table check, model check, bench check, sizing, build and sign-off of every design
 ```
 
 broad-step sizes, draws and signs off a four-step RF variable-gain amplifier on SKY130 from one specification file. The amplifier is a complementary transconductor (nfet_01v8 and pfet_01v8), self-biased through a poly feedback resistor, split into eight gate-steered unit slices. Code k connects 2^k units to the input, so each gain step is close to 6 dB.
@@ -28,11 +28,14 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | table check | `make table-check DESIGN=NAME` | `build/NAME/table-check/report.md` |
 | sizing | `make size DESIGN=NAME` (checks the committed sizing), `make resize DESIGN=NAME` (writes it) | `build/NAME/sizing/`, `designs/NAME/sizing.json` and `sizing.md` |
 | model check | `make model-check DESIGN=NAME` | `build/NAME/model-check/report.md` |
+| bench check | `make bench-check DESIGN=NAME` | `build/NAME/bench-check/report.md` |
 | schematic and testbenches | `broadstep netlist specs/NAME.toml` | `build/NAME/CELL.spice`, `build/NAME/benches/` |
 | layout | `broadstep layout specs/NAME.toml` | `build/NAME/gds/CELL.gds` |
 | sign-off | `signoff run signoff/NAME.toml` | `build/signoff/NAME/report.json` |
 | wire resistance study | `make parasitics DESIGN=NAME CORNER=tt` | `build/NAME/parasitics/CORNER/table.md` |
 | table benchmark | `make tables-benchmark CORNER=tt SAMPLES=20` | printed |
+| two-tone step study | `make tone-reference DESIGN=NAME`, `make tone-candidates DESIGN=NAME` | `build/NAME/tone-study/table.md` |
+| gain step spread | `make mc DESIGN=NAME SAMPLES=300`, with `SCHEMATIC=1` for the schematic | `build/NAME/mc/report.md` |
 
 The device tables hold gm/ID, intrinsic gain, current density, fT and the terminal capacitances of nfet_01v8 and pfet_01v8 at the drawn finger width, over L, VGS, VDS and VSB, at every corner of the specification. `broadstep.lookup` interpolates them, inverts gm/ID and gives switch resistances and trip points. The table check runs a separate ngspice deck at the unit's bias at every corner and fails when the tables are off. The design note "Device tables" in `doc/` gives the grid, the conventions and the figures.
 
@@ -40,7 +43,9 @@ The sizing of each design is committed in `designs/NAME/sizing.json` as whole fi
 
 While sizing, `signoff sim signoff/NAME.toml ac --schematic` runs the ac testbench on the schematic at every corner and on the mismatch samples in a few seconds.
 
-The wire resistance study (`broadstep parasitics specs/NAME.toml --corner tt`, which the make target calls after `signoff extract`) reads the RC netlist that `signoff extract signoff/NAME.toml` writes to `build/extracted/CELL.spice` (or the one given with `--netlist`). It runs the ac testbench at one corner on the schematic, on the RC netlist, on a copy with every wire resistor shorted and on one copy per net with that net's wires shorted. The table gives the code 3 noise, gain and supply current of each run, and the share of the RC netlist's loss that each net accounts for. A run of the extracted netlist takes one to a few minutes of one core, so `--jobs` (the number of cores by default) sets how many run at once, and `--nets in,vdd` limits the study to a few nets.
+Four testbenches serve the rows, and `signoff run` runs each on the RC netlist at every corner. The ac testbench gives gain, steps, flatness, supply current, input capacitance and the DC level of `in` at every code, and it alone runs on the mismatch samples. The noise testbench gives the input-referred noise at every code, and the iso testbench the reverse isolation at every code. The tone testbench runs a two-tone transient at the top code at two input levels, and its post script (`broadstep tone-figures`) fits the records and prints IIP3 and the slopes. The bench check runs the same decks on stand-ins with known answers (a cubic, a resistor, eight transconductors behind 1 kOhm and a divider). The design note "Testbenches" in `doc/` gives the method, the time step study and the CPU time of each testbench.
+
+The wire resistance study (`broadstep parasitics specs/NAME.toml --corner tt`, which the make target calls after `signoff extract`) reads the RC netlist that `signoff extract signoff/NAME.toml` writes to `build/extracted/CELL.spice` (or the one given with `--netlist`). It runs the ac and noise testbenches at one corner on the schematic, on the RC netlist, on a copy with every wire resistor shorted and on one copy per net with that net's wires shorted. Each testbench is a separate ngspice run in its own folder, and the figures of the two are read together, so a figure that both print, or that neither prints, fails the study. The table gives the code 3 noise, gain and supply current of each netlist, and the share of the RC netlist's loss that each net accounts for. A run of the extracted netlist takes one to a few minutes of one core, so `--jobs` (the number of cores by default) sets how many run at once, and `--nets in,vdd` limits the study to a few nets.
 
 ## Folders
 
