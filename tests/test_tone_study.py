@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from broadstep import spec, spice, tone, tone_study
+from broadstep import netlist, spec, spice, tone, tone_study
 from broadstep.tone_study import Setting, StudyError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,7 +33,7 @@ def kit():
 def record(plan, level, periods):
     """v(out) of a gain of 4 with the IM3 products of a cubic of 25 /V^2. A single beat period is sampled unevenly."""
     if periods == 1:
-        time = tone_study.SETTLE + np.linspace(0.0, plan.beat, 4001) ** 1.02 / plan.beat ** 0.02
+        time = netlist.TONE["settle"] + np.linspace(0.0, plan.beat, 4001) ** 1.02 / plan.beat ** 0.02
     else:
         time = np.linspace(0.0, periods * plan.beat, 50001)
     amplitude = plan.amplitude(level)
@@ -114,7 +114,7 @@ def test_deck_of_each_level_holds_the_setting(read, plan, kit, tmp_path):
         assert f".include {cell.resolve()}" in deck.splitlines()
         assert ".options method=trap reltol=1e-5 vntol=1e-7 abstol=1e-14" in deck.splitlines()
         assert f".param amp={plan.amplitude(plan.levels[index]):.10g}" in deck.splitlines()
-        assert f"tran 2e-11 {tone_study.SETTLE + 2 * plan.beat:.10g} 5e-08 2e-11" in deck.splitlines()
+        assert f"tran 2e-11 {netlist.TONE['settle'] + 2 * plan.beat:.10g} 5e-08 2e-11" in deck.splitlines()
         assert f"write tone_{index}.raw v(out)" in deck and f"tone_{1 - index}.raw" not in deck
         assert "alterparam" not in deck
 
