@@ -5,7 +5,8 @@ from .render import render
 
 PORTS_HEAD = ("in", "out")
 BENCHES = ("ac", "noise", "iso", "tone")
-TONE = {"step": 100e-12, "settle": 50e-9, "periods": 1, "options": "method=trap"}  # the step study chose these
+# The step study chose the step and tolerances (design note "Testbenches")
+TONE = {"step": 150e-12, "settle": 50e-9, "periods": 1, "options": f"method=trap {tones.TOLERANCES['converged']}"}
 
 
 def ports(spec):

@@ -12,6 +12,15 @@ IIP3_FLOOR = -100.0  # dBm, printed when the IM3 or tone slope leaves its band
 TONE_SLOPE = (0.9, 1.1)  # dB/dB of the output at the first tone
 IM3_SLOPE = (2.6, 3.2)  # dB/dB of the lower IM3 product, the reference runs widened by about 0.1
 FLOOR = 1e-15  # V, amplitudes are floored before the logarithm
+
+# TOLERANCES
+TOLERANCES = {
+    "default": "",
+    "tight": "reltol=1e-5 vntol=1e-7 abstol=1e-14",
+    # Newton converges a hundred times tighter while trtol keeps the truncation error allowance, so the step stays
+    # at its largest and even. A tight reltol alone lets the step follow the beat, which makes IM3 of its own.
+    "converged": "reltol=1e-5 trtol=700",
+}
 CONDITION = 1e3  # largest condition number of the weighted fit
 SPAN_TOLERANCE = 1e-3  # a record may fall this share short of the period of the closest two frequencies
 

@@ -8,7 +8,6 @@ from pathlib import Path
 from . import netlist, pdk, spice, tone
 
 GRID_PERIODS = 13  # beat periods in 5 us, a whole period of every tone on the 200 kHz grid
-TIGHT = "reltol=1e-5 vntol=1e-7 abstol=1e-14"
 
 
 class StudyError(Exception):
@@ -31,12 +30,9 @@ class Setting:
                 f"-{self.periods}p-{self.analysis}")
 
     def options(self):
-        listed = [f"method={self.method}"]
-        if self.tolerance == "tight":
-            listed.append(TIGHT)
-        elif self.tolerance != "default":
-            raise StudyError(f"tolerance {self.tolerance!r} is neither default nor tight")
-        return " ".join(listed)
+        if self.tolerance not in tone.TOLERANCES:
+            raise StudyError(f"tolerance {self.tolerance!r} is none of {', '.join(tone.TOLERANCES)}")
+        return " ".join(filter(None, [f"method={self.method}", tone.TOLERANCES[self.tolerance]]))
 
 
 # SETS
@@ -50,10 +46,10 @@ def reference_settings(corners=("tt", "ss_hot")):
     return found
 
 
-def candidate_settings(corners, steps=(200e-12, 150e-12, 100e-12, 50e-12), methods=("trap",)):
+def candidate_settings(corners, steps=(200e-12, 150e-12, 100e-12, 50e-12), tolerances=("default", "converged")):
     """Candidate testbench settings on the RC netlist at every corner."""
-    return [Setting("rc", corner, step, method, "default", 1, "fit")
-            for corner in corners for step in steps for method in methods]
+    return [Setting("rc", corner, step, "trap", tolerance, 1, "fit")
+            for corner in corners for step in steps for tolerance in tolerances]
 
 
 # RUNS

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it and reported faults that they could show. A second review of the plan added two cases (R1 and R2 below), the extractions of the layout added three (E1 to E3), and the first run of the optimiser added one (S1). Each finding keeps its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it and reported faults that they could show. A second review of the plan added two cases (R1 and R2 below), the extractions of the layout added three (E1 to E3), the first run of the optimiser added one (S1), and the review of the testbench change after the first extractions added five (B1 to B5). Each finding keeps its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - The switch to ``in`` was left out of the noise model. At the trip point it conducts through its nfet with little overdrive and with body effect, so noise_470 and noise_698 fail at ss_hot.
      - high
      - The design equations hold 4kT times the conductance of every switch, its gate pole and its capacitance, and the optimiser sizes both halves of both switches at every corner (design note "Design equations and sizing"). The device tables sweep VSB, and their switch lookup is within 2 % of an .op run at every corner (``make table-check``).
-     - The model check at every code at tt and ss_hot in CI, a unit test of the network arithmetic with eight transconductors behind 1 kOhm each against 4kT times 125 Ohm (``tests/test_model.py``), and the noise rows on the extracted netlist in CI. The bench check of the same circuit belongs to the benches issue.
+     - The model check at every code at tt and ss_hot in CI, a unit test of the network arithmetic with eight transconductors behind 1 kOhm each against 4kT times 125 Ohm (``tests/test_model.py``), the bench check of the same circuit through the noise testbench (``make bench-check``, in CI), and the noise rows on the extracted netlist in CI.
    * - 2
      - gain_max_698 at ss_hot falls to about 12 dB with res low, 100 C and a real switch.
      - high
@@ -25,7 +25,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - 3
      - Noise at codes 0 to 2 is larger than the enabled units alone predict, because disabled units are biased and ``vb`` noise reaches ``out``.
      - medium
-     - The ac testbench prints input-referred noise at every code (noise_cK_470_nv, noise_cK_698_nv). The noise equation sums all eight units, every switch, the replica through vb and every resistor.
+     - The noise testbench prints input-referred noise at every code (noise_cK_470_nv, noise_cK_698_nv). The noise equation sums all eight units, every switch, the replica through vb and every resistor.
      - The model check of the noise at every code in CI, and the planted bug that leaves the disabled units' noise out, which the model check must fail (``tests/test_model.py``).
    * - 4
      - A half-length load resistor moves code 3 gain by only 0.6 to 1.0 dB, so no gain row fails and the fault entry would fail CI.
@@ -40,8 +40,8 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - 6
      - ``out`` shorted to ``vdd`` gives a zero AC output, so the logarithm fails and ngspice voids the run.
      - medium
-     - The ac testbench floors every magnitude at 1e-9 before the logarithm and divides only by floored values.
-     - ``tests/test_ac_bench.py`` runs the testbench on a stand-in with ``out`` tied to ``vdd`` and on one whose output lies just above and just below the floor.
+     - The ac, noise and iso testbenches floor every magnitude before the logarithm and divide only by floored values. The tone testbench prints a failing IIP3 when its slopes leave their bands.
+     - ``tests/test_benches.py`` runs the ac, noise and iso testbenches on a stand-in with ``out`` tied to ``vdd`` and the ac testbench on one whose output lies just above and just below the floor. Gain, steps and noise print finite failing figures with no ngspice error. The isolation of that stand-in reads about 146 dB and passes its row, which stays a listed miss of the tests (the fault is caught on lvs and the supply current instead).
    * - 7
      - Continuous widths cannot be drawn at a fixed finger width, and a replica in another model bin moves its trip point.
      - medium

@@ -116,6 +116,6 @@ def test_tone_bench_frequencies_and_levels(design):
     assert "sin(0 {amp} 673000000)" in text and "sin(0 {amp} 675600000)" in text
     assert "IM3 products at 670.4 and 678.2 MHz" in text and "a beat period of 384.615 ns" in text
     assert ".param amp=0.01\n" in text and "alterparam amp=0.01995262315" in text
-    assert "tran 1e-10 4.346153846e-07 5e-08 1e-10" in text
+    assert "tran 1.5e-10 4.346153846e-07 5e-08 1.5e-10" in text and ".options method=trap reltol=1e-5 trtol=700" in text
     assert "write tone_0.raw v(out)" in text and "write tone_1.raw v(out)" in text
     assert [line for line in text.splitlines() if line.startswith("vb")] == [f"vb{bit} b{bit} 0 {{vdd}}" for bit in (1, 2, 3)]

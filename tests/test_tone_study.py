@@ -78,20 +78,21 @@ def test_label_names_every_field():
 
 def test_every_setting_has_its_own_folder(read):
     corners = [corner.name for corner in read.corners]
-    settings = tone_study.reference_settings() + tone_study.candidate_settings(corners, methods=("trap", "gear"))
+    settings = tone_study.reference_settings() + tone_study.candidate_settings(corners)
     assert len({setting.label for setting in settings}) == len(settings)
 
 
 @pytest.mark.parametrize("method, tolerance, options", [
     ("trap", "default", "method=trap"),
     ("gear", "tight", "method=gear reltol=1e-5 vntol=1e-7 abstol=1e-14"),
+    ("trap", "converged", "method=trap reltol=1e-5 trtol=700"),
 ])
 def test_options(method, tolerance, options):
     assert Setting("rc", "tt", 100e-12, method, tolerance, 1, "fit").options() == options
 
 
 def test_unknown_tolerance_fails():
-    with pytest.raises(StudyError, match="tolerance 'loose' is neither default nor tight"):
+    with pytest.raises(StudyError, match="tolerance 'loose' is none of default, tight, converged"):
         Setting("rc", "tt", 100e-12, "trap", "loose", 1, "fit").options()
 
 
@@ -164,7 +165,7 @@ def test_failed_setting_is_tabulated():
 
 def test_study_goes_on_after_a_failed_run(read, plan, kit, tmp_path, monkeypatch):
     def timed(place):
-        if "-gear-" in place.parent.name:
+        if "-converged-" in place.parent.name:
             raise spice.SpiceError(f"{place / 'run.log'}: ngspice reports 'timestep too small'")
         index = int(place.name.removeprefix("level"))
         write_raw(place / f"tone_{index}.raw", *record(plan, plan.levels[index], 1))
@@ -173,11 +174,11 @@ def test_study_goes_on_after_a_failed_run(read, plan, kit, tmp_path, monkeypatch
     monkeypatch.setattr(spice, "timed", timed)
     cell = tmp_path / "cell.spice"
     cell.write_text("* cell\n")
-    settings = tone_study.candidate_settings(["tt"], steps=(100e-12,), methods=("gear", "trap"))
+    settings = tone_study.candidate_settings(["tt"], steps=(100e-12,), tolerances=("converged", "default"))
     results, failures = tone_study.study(read, settings, {"rc": cell}, tmp_path / "study", 1)
     assert [result["label"] for result in results] == ["rc-tt-100ps-trap-default-1p-fit"]
     log = tmp_path / "study" / settings[0].label / "level0" / "run.log"
-    assert failures == [f"rc-tt-100ps-gear-default-1p-fit: {log}: ngspice reports 'timestep too small'"]
+    assert failures == [f"rc-tt-100ps-trap-converged-1p-fit: {log}: ngspice reports 'timestep too small'"]
     collected = tone_study.collect(tmp_path / "study")
     assert [result["label"] for result in collected] == [settings[0].label, settings[1].label]
     lines = tone_study.table(collected).splitlines()
