@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import package_copy
 
 from broadstep import spec, spice, tone
 from broadstep.checks import bench as bench_check
@@ -17,7 +18,6 @@ from broadstep.cli import main
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "tvws-rf-amp.toml"
 MOVED = ROOT / "tests" / "cases" / "bench_check"
-FAULTS = ROOT / "tests" / "faults"
 BOLTZMANN = 1.380649e-23
 KELVIN = 298.15
 
@@ -174,12 +174,7 @@ def test_standin_moved_to_its_limit(ngspice, read, tmp_path, name, replacement, 
 # PLANTED BUGS
 def checked_copy(tmp_path, patch=None, dropped=None):
     """The bench check run by a copy of the package, with a deliberate bug patched in or a stand-in left out."""
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "broadstep", copy / "broadstep", ignore=shutil.ignore_patterns("__pycache__"))
-    if patch:
-        done = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(FAULTS / patch)], capture_output=True,
-                              text=True)
-        assert done.returncode == 0, done.stdout + done.stderr
+    copy = package_copy(tmp_path, patch)
     if dropped:
         (copy / "broadstep" / "templates" / "standins" / dropped).unlink()
     done = subprocess.run([sys.executable, "-m", "broadstep.cli", "bench-check", str(SPEC)], cwd=copy,

@@ -1,12 +1,12 @@
 import math
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import package_copy
 
 from broadstep import model, sizing, spec, spice
 from broadstep.checks import model as model_check
@@ -14,7 +14,6 @@ from broadstep.model import IN, OUT, Network
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "tvws-rf-amp.toml"
-FAULTS = ROOT / "tests" / "faults"
 BOLTZMANN = 1.380649e-23
 TEMP = 300.0
 
@@ -137,12 +136,7 @@ def test_garbled_check_log_fails():
 # AGAINST NGSPICE
 def checked_copy(tmp_path, patch=None):
     """The model check run by a copy of the package, with a deliberate bug patched in if one is given."""
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "broadstep", copy / "broadstep", ignore=shutil.ignore_patterns("__pycache__"))
-    if patch:
-        done = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(FAULTS / patch)], capture_output=True,
-                              text=True)
-        assert done.returncode == 0, done.stdout + done.stderr
+    copy = package_copy(tmp_path, patch)
     for name in ("specs", "designs"):
         (copy / name).symlink_to(ROOT / name)
     (copy / "build").mkdir()

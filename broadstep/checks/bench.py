@@ -31,7 +31,7 @@ class CheckError(spice.SpiceError):
 
 
 @dataclass(frozen=True)
-class Row:
+class Row(summary.Compared):
     case: str
     bench: str
     name: str
@@ -51,21 +51,16 @@ class Row:
         return kind
 
     @property
-    def deviation(self):
-        limit, absolute = LIMITS[self.kind]
-        if absolute:
-            return self.simulated - self.analytic
-        if self.analytic == 0:
-            return math.inf
-        return self.simulated / self.analytic - 1
+    def value(self):
+        return self.simulated
 
     @property
-    def share(self):
-        return abs(self.deviation) / LIMITS[self.kind][0]
+    def reference(self):
+        return self.analytic
 
     @property
-    def passed(self):
-        return self.share <= 1
+    def bound(self):
+        return LIMITS[self.kind]
 
 
 # ANALYTIC ANSWERS

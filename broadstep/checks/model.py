@@ -24,7 +24,7 @@ class CheckError(model.ModelError):
 
 
 @dataclass(frozen=True)
-class Row:
+class Row(summary.Compared):
     corner: str
     figure: str
     predicted: float
@@ -35,21 +35,16 @@ class Row:
         return kind_of(self.figure)
 
     @property
-    def deviation(self):
-        limit, absolute = LIMITS[self.kind]
-        if absolute:
-            return self.predicted - self.simulated
-        if self.simulated == 0:
-            return float("inf")
-        return self.predicted / self.simulated - 1
+    def value(self):
+        return self.predicted
 
     @property
-    def share(self):
-        return abs(self.deviation) / LIMITS[self.kind][0]
+    def reference(self):
+        return self.simulated
 
     @property
-    def passed(self):
-        return self.share <= 1
+    def bound(self):
+        return LIMITS[self.kind]
 
 
 def kind_of(figure):

@@ -39,19 +39,11 @@ class Step:
 
     @property
     def least(self):
-        found = self.values[0]
-        for pair in self.values[1:]:
-            if pair[1] < found[1]:
-                found = pair
-        return found
+        return min(self.values, key=lambda pair: pair[1])
 
     @property
     def greatest(self):
-        found = self.values[0]
-        for pair in self.values[1:]:
-            if pair[1] > found[1]:
-                found = pair
-        return found
+        return max(self.values, key=lambda pair: pair[1])
 
     @property
     def inside(self):

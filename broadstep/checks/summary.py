@@ -1,3 +1,28 @@
+import math
+
+
+class Compared:
+    """Deviation, share of the limit and verdict of a row that gives `value`, `reference` and `bound`, the limit and
+    whether it is absolute or relative."""
+
+    @property
+    def deviation(self):
+        _, absolute = self.bound
+        if absolute:
+            return self.value - self.reference
+        if self.reference == 0:
+            return math.inf
+        return self.value / self.reference - 1
+
+    @property
+    def share(self):
+        return abs(self.deviation) / self.bound[0]
+
+    @property
+    def passed(self):
+        return self.share <= 1
+
+
 def worst(rows, error):
     """The row furthest from its reference, counted in shares of its limit."""
     if not rows:
