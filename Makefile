@@ -7,7 +7,7 @@ CORNER ?= tt
 SAMPLES ?= 20
 
 .PHONY: all venv tables table-check tables-benchmark size resize model-check netlist layout build signoff parasitics mc \
-	tone-reference tone-candidates \
+	tone-reference tone-candidates bench-cost \
 	test unit clean
 .PHONY: $(addprefix build-,$(DESIGNS)) $(addprefix signoff-,$(DESIGNS)) $(addprefix table-check-,$(DESIGNS)) \
 	$(addprefix size-,$(DESIGNS)) $(addprefix resize-,$(DESIGNS)) $(addprefix model-check-,$(DESIGNS)) \
@@ -98,6 +98,10 @@ parasitics: build-$(DESIGN)
 tone-reference tone-candidates: tone-%: build-$(DESIGN)
 	signoff extract signoff/$(DESIGN).toml
 	$(BIN)/broadstep tone-study specs/$(DESIGN).toml --set $*
+
+bench-cost: build-$(DESIGN)
+	signoff extract signoff/$(DESIGN).toml
+	$(BIN)/broadstep bench-cost specs/$(DESIGN).toml --corner $(CORNER)
 
 # MONTE CARLO
 # signoff sim runs on every core unless told otherwise, so MC_JOBS holds it to two. The run has its own output

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import lookup, model, netlist, optimise, parasitics, pdk, sizing, spec, spice, tables, tone, tone_study
+from . import cost, lookup, model, netlist, optimise, parasitics, pdk, sizing, spec, spice, tables, tone, tone_study
 from .checks import montecarlo
 
 ROOT = Path.cwd()
@@ -163,11 +163,22 @@ def command_tone_study(arguments):
     return 1 if failures else 0
 
 
+def command_bench_cost(arguments):
+    specification = spec.load(arguments.spec)
+    folder = Path("build", specification.name, "bench-cost", arguments.corner)
+    cell = arguments.netlist or Path("build", "extracted", f"{specification.cell}.spice")
+    found = cost.measure(specification, arguments.corner, cell, folder, arguments.jobs)
+    text = cost.table(specification, arguments.corner, cell, found)
+    (folder / "table.md").write_text(text)
+    print(text, end="")
+    print(f"wrote {folder / 'table.md'}")
+
+
 COMMANDS = {"check": command_check, "netlist": command_netlist, "layout": command_layout,
             "parasitics": command_parasitics, "tables": command_tables, "table-check": command_table_check,
             "tables-benchmark": command_tables_benchmark, "size": command_size, "model-check": command_model_check,
-            "tone-figures": command_tone_figures, "tone-study": command_tone_study, "mc-report": command_mc_report,
-            "bench-check": command_bench_check}
+            "tone-figures": command_tone_figures, "tone-study": command_tone_study, "bench-cost": command_bench_cost,
+            "mc-report": command_mc_report, "bench-check": command_bench_check}
 
 
 def main(argv=None):
@@ -216,12 +227,17 @@ def main(argv=None):
     studied.add_argument("--netlist", type=Path, help="RC netlist, build/extracted/CELL.spice by default")
     studied.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
     studied.add_argument("--analyse", action="store_true", help="analyse the records of finished runs again")
+    costed = commands.add_parser("bench-cost", help="CPU time of one run of every testbench on the RC netlist")
+    costed.add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
+    costed.add_argument("--corner", default="tt")
+    costed.add_argument("--netlist", type=Path, help="RC netlist, build/extracted/CELL.spice by default")
+    costed.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs, one by default so none shares a core")
     arguments = parser.parse_args(argv)
     try:
         status = COMMANDS[arguments.command](arguments)
     except (spec.SpecError, sizing.SizingError, pdk.KitError, parasitics.StudyError, spice.SpiceError,
             lookup.TableError, model.ModelError, optimise.SizingFailed, tone.ToneError,
-            tone_study.StudyError, montecarlo.MonteCarloError) as error:
+            tone_study.StudyError, montecarlo.MonteCarloError, cost.CostError) as error:
         print(f"broadstep: {error}", file=sys.stderr)
         return 1
     return status or 0

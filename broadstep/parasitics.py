@@ -113,11 +113,8 @@ def shorted(extracted, nets):
 
 # RUNS
 def deck(title, models, bench):
-    """Title, models and the bench body, for a run folder inside the variant folder that holds cell.spice."""
-    body = bench.split("\n", 1)[1] if "\n" in bench else ""
-    # KLU, as signoff runs the extracted netlist, so the figures here match sign-off
-    header = [f"* {title}", *models, ".option seed=1 klu", ".include ../cell.spice"]
-    return "\n".join(header) + "\n" + body
+    """A testbench for a run folder inside the variant folder that holds cell.spice."""
+    return spice.deck(title, models, "../cell.spice", bench)
 
 
 def simulate(folder):

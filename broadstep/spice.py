@@ -19,6 +19,13 @@ class SpiceError(Exception):
     pass
 
 
+def deck(title, models, cell, bench):
+    """A testbench behind the lines that signoff puts ahead of it: the models, KLU and the cell's netlist."""
+    body = bench.split("\n", 1)[1] if "\n" in bench else ""
+    header = [f"* {title}", *models, ".option seed=1 klu", f".include {cell}"]
+    return "\n".join(header) + "\n" + body
+
+
 def prepare(folder, deck):
     """Empty run folder holding the deck as run.sp and a one-thread .spiceinit."""
     folder = Path(folder)

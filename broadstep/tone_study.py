@@ -55,9 +55,8 @@ def candidate_settings(corners, steps=(200e-12, 150e-12, 100e-12, 50e-12), toler
 # RUNS
 def deck(spec, setting, level, models, cell):
     tone_setting = {**netlist.TONE, "step": setting.step, "periods": setting.periods, "options": setting.options()}
-    body = netlist.bench("tone", spec, tone=tone_setting, levels=[level])
-    header = [f"* {spec.cell} tone study, {setting.label}, level {level}", *models, ".option klu", f".include {cell}"]
-    return "\n".join(header) + "\n" + body.split("\n", 1)[1]
+    return spice.deck(f"{spec.cell} tone study, {setting.label}, level {level}", models, cell,
+                      netlist.bench("tone", spec, tone=tone_setting, levels=[level]))
 
 
 def prepare(spec, setting, netlists, folder):

@@ -92,3 +92,28 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - high
      - The optimiser also holds the Monte Carlo step rows at tt with vb moved either way by an offset that scales with the replica's width (15 mV for three 4 um fingers, fitted to two Monte Carlo runs), and the replica takes up to six fingers.
      - The Monte Carlo rows of the sizing report, and the 30-sample step rows on the extracted netlist in CI.
+   * - B1
+     - The RC transient at tt with a 50 ps step stopped at 192 ns with "Timestep too small" in an earlier run, so a step study that takes the half-step run as its reference leans on a run that does not finish, and one failed corner voids sign-off.
+     - high
+     - A step and tolerance set is taken only once it has finished at every corner. The decks save only v(out) over the fitted record. On the layout of this issue every candidate finished at every corner, 50 ps at tt included, so the earlier stop did not recur. The second design must finish at the same setting before it stands for both.
+     - ``make tone-candidates`` (design note "Testbenches", time step study), and the tone testbench at five corners in CI.
+   * - B2
+     - A coarse step can be wrong by several dB in either direction while a run at half that step agrees with it (100 ps on the schematic gave +4.41 dBm at the default tolerances and -3.29 dBm with reltol 1e-5).
+     - high
+     - The references are a 5 us record at 10 ps on the schematic and a 20 ps step on the RC netlist, each at tt and ss_hot at default and tight tolerances, as make targets outside CI. IIP3 comes from two input levels at every corner, and a slope outside its band prints a failing figure. The study reproduced the fault (IM3 slopes of 0.06 to 2.3 at 100 ps with reltol 1e-5 on the schematic) and traced it to a step that follows the beat, so the testbench tightens Newton's tolerance and keeps the truncation allowance with trtol.
+     - ``make tone-reference`` and ``make tone-candidates`` and their table in the design note "Testbenches", the slopes in every tone run, and ``tests/test_tone.py`` (slopes just inside and just past each band edge).
+   * - B3
+     - A record shorter than one beat period leaves the fit's columns 2.6 MHz apart correlated, so an error outside the model is magnified in the 670.4 MHz coefficient.
+     - medium
+     - The record is one beat period (384.6 ns) after 50 ns of settling. The fit refuses a record shorter than the period of its two closest frequencies, a step too coarse for the third-order group and a condition number above 1000.
+     - ``tests/test_tone.py``: records of 100 and 200 ns fail, known amplitudes at the four frequencies on an uneven grid, a missing or garbled record.
+   * - B4
+     - Pin read from the interpolated v(in) loses about 0.13 dB at a 100 ps step.
+     - medium
+     - Pin comes from the source amplitude. The DC block is 10 nF against about 1 pF of code 3 Cin.
+     - The cubic case of the bench check, whose IIP3 is analytic (within 0.5 dB, 0.02 dB at commit @BENCHCOMMIT@).
+   * - B5
+     - Two designs at 30 minutes each fill the 60 minutes of CI, and at a 20 ps step one tone run alone costs more than the whole job.
+     - medium
+     - The tone testbench runs at 150 ps (about 5 minutes of CPU a corner). One design's sign-off adds at most 20 minutes of wall time to CI on 8 cores, and the design note "Testbenches" gives the CPU time of every testbench.
+     - @CIRUN@

@@ -1,0 +1,39 @@
+from pathlib import Path
+
+from . import netlist, pdk, spice
+
+SAMPLED = ("ac",)  # the testbenches that the mismatch rows read, so sign-off runs them on every sample too
+
+
+class CostError(Exception):
+    pass
+
+
+def measure(spec, corner_name, cell, folder, jobs):
+    """CPU seconds of one run of every testbench on one netlist at one corner, one thread each."""
+    corners = {corner.name: corner for corner in spec.corners}
+    if corner_name not in corners:
+        raise CostError(f"no corner named {corner_name!r}, the corners are {', '.join(corners)}")
+    corner = corners[corner_name]
+    cell = Path(cell).resolve()
+    if not cell.is_file():
+        raise CostError(f"{cell}: no such netlist (signoff extract writes it)")
+    models = pdk.corner_models(corner.process, corner.res, corner.cap, corner.temp,
+                               {"vdd": corner.vdd, "cload": spec.cload})
+    places = [spice.prepare(Path(folder) / bench,
+                            spice.deck(f"{spec.cell} {bench} testbench at {corner.name}", models, cell,
+                                       netlist.bench(bench, spec)))
+              for bench in netlist.BENCHES]
+    usage = spice.each(spice.timed, places, jobs, spice.SpiceError)
+    return {bench: seconds for bench, (_, seconds) in zip(netlist.BENCHES, usage)}
+
+
+def table(spec, corner_name, cell, found):
+    runs = {bench: len(spec.corners) + (spec.samples if bench in SAMPLED else 0) for bench in found}
+    lines = [f"CPU time of one run of each testbench on {cell} at {corner_name}, one thread a run.", "",
+             "| testbench | CPU a run (s) | runs in sign-off | CPU in sign-off (s) |", "|---|---|---|---|"]
+    for bench, seconds in found.items():
+        lines.append(f"| {bench} | {seconds:.1f} | {runs[bench]} | {seconds * runs[bench]:.0f} |")
+    total = sum(seconds * runs[bench] for bench, seconds in found.items())
+    lines.append(f"| all | | {sum(runs.values())} | {total:.0f} |")
+    return "\n".join(lines) + "\n"
