@@ -55,8 +55,8 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - 9
      - CI time, with the two-tone run on the extracted netlist at 3 to 7 minutes.
      - medium
-     - The extracted netlist holds about 11,000 wire resistors. The spec check took 570 s on 8 cores with ngspice's default sparse solver and noise at 58 frequencies (commit 81fe20c), and 258 s with KLU and noise at the two band edges (commit 555e357), where ``make test`` took 277 s in all. KLU has no noise analysis, so the testbench takes the sparse solver for its noise runs. The two-tone testbench is not built yet, and its run must be timed at ss_hot before the budget is fixed.
-     - The CI log prints the time of ``make test``.
+     - The testbenches are split into ac, noise, iso and tone, and only the ac testbench runs on the mismatch samples. The tone testbench runs one beat period at a 150 ps step on the RC netlist (about 4 min of CPU a corner at tt). KLU solves every analysis but noise, for which the noise testbench takes the sparse solver. In the CI run of commit d9c7a8e the spec check took 418 s and ``make test`` 900 s on 8 cores. The design note "Testbenches" gives the CPU time of each testbench and an estimate for two cores, which no run has measured.
+     - The CI log prints the time of ``make test``. The CI run of commit d9c7a8e, and ``make bench-cost``.
    * - 10
      - Cin left out the Miller term, so code 3 Cin is near 400 fF, not 159 fF.
      - medium
@@ -110,10 +110,10 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - B4
      - Pin read from the interpolated v(in) loses about 0.13 dB at a 100 ps step.
      - medium
-     - Pin comes from the source amplitude. The DC block is 10 nF against about 1 pF of code 3 Cin.
-     - The cubic case of the bench check, whose IIP3 is analytic (within 0.5 dB, 0.02 dB at commit @BENCHCOMMIT@).
+     - Pin comes from the source amplitude. The DC block is 10 nF against about 3.5 pF of code 3 Cin, which costs about 0.003 dB.
+     - The cubic case of the bench check, whose IIP3 is analytic (within 0.5 dB, and 0.02 dB off in the CI run of commit d9c7a8e).
    * - B5
      - Two designs at 30 minutes each fill the 60 minutes of CI, and at a 20 ps step one tone run alone costs more than the whole job.
      - medium
      - The tone testbench runs at 150 ps (about 5 minutes of CPU a corner). One design's sign-off adds at most 20 minutes of wall time to CI on 8 cores, and the design note "Testbenches" gives the CPU time of every testbench.
-     - @CIRUN@
+     - The CI run of commit d9c7a8e (``make test`` in 900 s on 8 cores, the spec check in 418 s), and ``make bench-cost`` at commit 17aca91 (design note "Testbenches", cost).

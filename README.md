@@ -35,6 +35,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | wire resistance study | `make parasitics DESIGN=NAME CORNER=tt` | `build/NAME/parasitics/CORNER/table.md` |
 | table benchmark | `make tables-benchmark CORNER=tt SAMPLES=20` | printed |
 | two-tone step study | `make tone-reference DESIGN=NAME`, `make tone-candidates DESIGN=NAME` | `build/NAME/tone-study/table.md` |
+| testbench CPU time | `make bench-cost DESIGN=NAME CORNER=tt` | `build/NAME/bench-cost/CORNER/table.md` |
 | gain step spread | `make mc DESIGN=NAME SAMPLES=300`, with `SCHEMATIC=1` for the schematic | `build/NAME/mc/report.md` |
 
 The device tables hold gm/ID, intrinsic gain, current density, fT and the terminal capacitances of nfet_01v8 and pfet_01v8 at the drawn finger width, over L, VGS, VDS and VSB, at every corner of the specification. `broadstep.lookup` interpolates them, inverts gm/ID and gives switch resistances and trip points. The table check runs a separate ngspice deck at the unit's bias at every corner and fails when the tables are off. The design note "Device tables" in `doc/` gives the grid, the conventions and the figures.

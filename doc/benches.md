@@ -15,7 +15,7 @@ Only the ac testbench runs on the mismatch samples, because the sample rows of t
 
 ## Two-tone test
 
-The tones come from the specification (673 and 675.6 MHz, 2.6 MHz apart), and the template computes the IM3 products (2 x 673 - 675.6 = 670.4 MHz and 678.2 MHz) and the beat period (384.6 ns). Each tone is a sine source in series with the other, so both reach the DC block from one ideal source. The first level is -30 dBm a tone on 50 Ohm (10 mV peak) and the second is 6 dB higher (19.95 mV peak). Pin comes from the source amplitude. The 10 nF block against a code 3 Cin of about 1 pF divides the input by less than 0.001 dB.
+The tones come from the specification (673 and 675.6 MHz, 2.6 MHz apart), and the template computes the IM3 products (2 x 673 - 675.6 = 670.4 MHz and 678.2 MHz) and the beat period (384.6 ns). Each tone is a sine source in series with the other, so both reach the DC block from one ideal source. The first level is -30 dBm a tone on 50 Ohm (10 mV peak) and the second is 6 dB higher (19.95 mV peak). Pin comes from the source amplitude. The 10 nF block against a code 3 Cin of about 3.5 pF (cin_c3_470_ff on the RC netlist at tt) divides the input by about 0.003 dB.
 
 The deck saves only v(out), runs the transient once a level with a reset between them, and writes one beat period after 50 ns of settling to `tone_0.raw` and `tone_1.raw`. The post script `broadstep tone-figures` fits each record by least squares at the known frequencies, weighted by the time each point stands for.
 
@@ -57,22 +57,42 @@ The candidates run on the RC netlist at every corner with the trapezoidal method
 | 50 ps | converged | 4.72 | 0.41 | 14.20 | 5.28 | 2.82 | 831 to 927 |
 
 - At the default tolerances the lower level at ff_cold is lost in Newton's error. Its IM3 product there lies about 87 dB below the tone, a few microvolts at `out`, and the slope left its band at 50, 150 and 200 ps. With Newton's tolerance tightened every step gave slopes of 3.07 at ff_cold.
-- A tight reltol alone breaks the coarse steps. On the schematic at 100 ps it let the step follow the beat, and the IM3 slope fell to between 0.06 and 2.3 at every corner (the study's schematic runs at commit f7d5924). The slope band turns each of these into a failing figure.
+- A tight reltol alone breaks the coarse steps. On the schematic at 100 ps it made the simulator shorten its steps near the peaks of the beat envelope and not near its nulls, and the IM3 slope fell to between 0.06 and 2.3 at every corner with the trapezoidal and the gear method. These were study settings run on the schematic with the template of commit f7d5924, outside the two make targets. The slope band turns each of them into a failing figure. At the default tolerances the same runs kept every step at 100 ps but the last.
 - 200 ps is 0.69 to 0.77 dB under the references at ss_hot. 150 ps is 0.33 to 0.40 dB under them, inside the 0.5 dB, and 100 ps is 0.09 to 0.16 dB under them. At tt every candidate lies within 0.06 dB of the references once Newton's tolerance is tightened.
 
-The runs of both tables are `broadstep tone-study` runs of the settings that `make tone-reference` and `make tone-candidates` list, on the layout and the testbench template of commit f7d5924, analysed again with `--analyse` at commit @ANALYSED@. Up to eight ran at once on eight cores, so their CPU times carry some of that load.
+The runs of both tables are `broadstep tone-study` runs of the settings that `make tone-reference` and `make tone-candidates` list, on the layout and the testbench template of commit f7d5924, analysed again with `--analyse` at commit 61df2f8. Up to eight ran at once on eight cores, so their CPU times carry some of that load.
 
 The tone testbench therefore runs at a 150 ps step with reltol 1e-5 and trtol 700 (`netlist.TONE`). The study has run on one design. The second design must finish at the same setting at its five corners before the setting stands for both.
 
 ## Cost
 
-CPU time of one run of each testbench on the RC netlist at tt, one thread, measured with `spice.timed` on the decks of commit @COMMIT@:
+`make bench-cost` runs each testbench once on the RC netlist at one corner, one thread a run, and gives its CPU time. At tt (`broadstep bench-cost specs/tvws-rf-amp.toml --corner tt --jobs 4` at commit 17aca91, on an otherwise idle machine):
 
 | testbench | CPU a run | runs in sign-off | CPU in sign-off |
 |---|---|---|---|
-@COST@
+| ac | 17.4 s | 35 (five corners and 30 samples) | 609 s |
+| noise | 20.1 s | 5 | 100 s |
+| iso | 14.8 s | 5 | 74 s |
+| tone | 256 s (two levels) | 5 | 1281 s |
+| all | | 50 | 2064 s |
 
-@CI@
+The tone testbench takes about 60 % of the sign-off's simulation time, and the ac testbench on the mismatch samples most of the rest. The fit of the post script takes about a second a run.
+
+The CI run of commit d9c7a8e (`.ci/run` with an empty HOME in a clean clone) took 900 s for `make test` on 8 cores and 50 min of CPU in all. The steps took:
+
+| step | wall time |
+|---|---|
+| pytest | 287 s |
+| table check, model check and bench check | 7 s |
+| sizing (`make size`) | 92 s |
+| netlist and layout | 16 s |
+| `signoff run`: lvs, drc and pex | 18 s |
+| `signoff run`: spec | 418 s |
+| virtual environment, device tables and the rest | about 60 s |
+
+pytest and the spec check are from the CI log. The other steps were timed by running their make targets again in the same clone. Within the spec check the 45 runs of the ac, noise and iso testbenches ended after about 1.5 min, and the five tone runs took the rest, because signoff started them last.
+
+One design thus adds about 9.5 min to CI on 8 cores (its own checks, sizing, layout and sign-off), inside the 20 min allowed. On two cores the job would need at least its 50 min of CPU over two, about 25 min, and a second design would add about 20 min more (the 34 min of CPU of its sign-off, with its sizing), so two designs would take about 45 of the 60 min. This is an estimate from the CPU times, not a run on two cores.
 
 ## Bench check
 
@@ -89,4 +109,13 @@ The figures are from the bench check of the CI run (`.ci/run` in a clean clone) 
 
 ## Monte Carlo
 
-`make mc SAMPLES=300` runs the ac testbench on 300 fixed-seed mismatch samples at tt through `signoff sim` and writes the step spread to `build/NAME/mc/report.md` (`SCHEMATIC=1` runs the schematic). @MC@
+`make mc SAMPLES=300` runs the ac testbench on 300 fixed-seed mismatch samples at tt through `signoff sim` and writes the step spread to `build/NAME/mc/report.md` (`SCHEMATIC=1` runs the schematic, `MC_JOBS` sets the parallel runs). On the RC netlist at commit 61df2f8 (`make mc MC_JOBS=8`, 9 min of wall time and 66 min of CPU) every step of the 300 samples lay inside the specification's 5 to 7 dB:
+
+| step | mean | sigma | least | greatest |
+|---|---|---|---|---|
+| code 0 to 1, 470 MHz | 6.033 dB | 0.063 dB | 5.865 dB | 6.259 dB |
+| code 1 to 2, 470 MHz | 6.096 dB | 0.043 dB | 5.964 dB | 6.226 dB |
+| code 2 to 3, 470 MHz | 6.211 dB | 0.030 dB | 6.093 dB | 6.304 dB |
+| code 0 to 1, 698 MHz | 6.004 dB | 0.063 dB | 5.837 dB | 6.217 dB |
+| code 1 to 2, 698 MHz | 6.067 dB | 0.043 dB | 5.939 dB | 6.207 dB |
+| code 2 to 3, 698 MHz | 6.177 dB | 0.030 dB | 6.057 dB | 6.268 dB |

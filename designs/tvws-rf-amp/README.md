@@ -14,7 +14,17 @@ Code 3 gain, steps, supply current and noise on the extracted netlist (R and C) 
 | sf | 16.84 dB | 16.02 dB | 6.03, 6.10, 6.21 dB | 6.00, 6.08, 6.17 dB | 2.93 mA | 1.06 nV/rtHz | 1.03 nV/rtHz |
 | fs | 16.99 dB | 16.00 dB | 6.02, 6.07, 6.13 dB | 5.99, 6.02, 6.04 dB | 3.52 mA | 1.16 nV/rtHz | 1.15 nV/rtHz |
 
-The 30 mismatch samples at tt gave steps from 5.84 to 6.28 dB, reverse isolation was at least 41.6 dB (ss_hot), and the stretch flatness reached 1.85 dB at ss_hot. The block measures 6,982 um2, about 136 um by 51 um, so it meets the stretch area row but not the 60 um side goal of the plan. The IIP3 row is not measured yet.
+The 30 mismatch samples at tt gave steps from 5.84 to 6.28 dB, reverse isolation was at least 41.6 dB (ss_hot), and the stretch flatness reached 1.85 dB at ss_hot. The block measures 6,982 um2, about 136 um by 51 um, so it meets the stretch area row but not the 60 um side goal of the plan.
+
+The tone testbench measured IIP3 on the same layout's extracted netlist in the CI run of commit d9c7a8e. The row asks for at least -5 dBm, and ss_hot is the worst corner with 5 dB to spare.
+
+| corner | IIP3 | IIP3 at -30 and -24 dBm a tone | IM3 slope |
+|---|---|---|---|
+| tt | 4.73 dBm | 4.91, 4.73 dBm | 3.06 |
+| ss_hot | 0.04 dBm | 0.04, 0.96 dBm | 2.69 |
+| ff_cold | 14.04 dBm | 14.24, 14.04 dBm | 3.07 |
+| sf | 5.33 dBm | 5.48, 5.33 dBm | 3.05 |
+| fs | 2.70 dBm | 2.70, 2.73 dBm | 2.98 |
 
 The model of the sizing report, with the wiring allowance read from the earlier layout, gave the code 3 gain within 0.13 dB and the noise within 3.5 % of these figures at every corner. Its supply current is 3 to 10 % above the extracted one, because the allowance leaves the DC drop in the source wiring out.
 
