@@ -9,7 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset numdgt=10\n"
+# ng_nomodcheck keeps BSIM4's parameter warnings out of the log. At ff_cold they came several times a run, and the
+# line that ngspice was printing just then lost its end (a noise figure of 6.93e-24 read as 6.93).
+SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset numdgt=10\nset ng_nomodcheck\n"
 FIGURE = re.compile(r"\s*(\w+) = (\S+)\s*")
 ERROR = re.compile(r"^\s*(error|fatal)\b|unknown subckt|could not find|unable to find|no such file|singular matrix|"
                    r"timestep too small|aborted|is not a valid", re.IGNORECASE)
@@ -47,12 +49,17 @@ def timed(folder):
     if not shutil.which("ngspice"):
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
-    with open(folder / "run.log", "w") as log_file:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log_file,
-                                   stderr=subprocess.STDOUT, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    # The two streams go to files of their own and are joined after the run. One shared file lets a line of stderr
+    # land inside a printed figure and cut its exponent off.
+    with open(folder / "run.out", "w") as output, open(folder / "run.err", "w") as errors_file:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=output, stderr=errors_file,
+                                   text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-    log = (folder / "run.log").read_text(errors="replace")
+    log = "".join((folder / name).read_text(errors="replace") for name in ("run.out", "run.err"))
+    (folder / "run.log").write_text(log)
+    for name in ("run.out", "run.err"):
+        (folder / name).unlink()
     errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
     if process.returncode:
         raise SpiceError(f"{folder / 'run.log'}: ngspice ended with status {process.returncode}"

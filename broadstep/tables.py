@@ -21,6 +21,7 @@ CONDUCTING = 1e-6  # A/um, currents that drop enough across the series resistanc
 FOLDER = Path("build", "tables")
 NOISE_LOAD = 1.0  # Ohm, noiseless, where the drain's AC current returns to ground
 LOAD_SHARE = 1e-2  # largest drain admittance times NOISE_LOAD, so the load takes all of the noise current
+NOISE_CEILING = 1e-18  # A^2/Hz of one finger, some thousand times 4kT gamma gm of the widest finger
 RESISTOR_LENGTHS = (2.0, 10.0)  # um of the netlist's l, the two points of each line
 RESISTOR_VOLTS = 0.1  # V across a section, where the xhigh_po voltage coefficient moves it by 1.7e-4 at most
 RESISTOR_FREQUENCY = 1e6  # Hz
@@ -201,7 +202,12 @@ def channel_noise(printed, vdd):
     noise = {kind: np.empty((len(LENGTHS), points)) for kind in DEVICES}
     for device in devices():
         row = LENGTHS.index(device["length"])
-        noise[device["kind"]][row] = [printed[f"noise_{device['instance']}_{point}"] for point in range(points)]
+        for point in range(points):
+            name = f"noise_{device['instance']}_{point}"
+            if not printed[name] < NOISE_CEILING:
+                raise TableError(f"{name} is {printed[name]:.6g} A^2/Hz, above the {NOISE_CEILING:g} that no finger "
+                                 f"reaches, so the printed figure is broken")
+            noise[device["kind"]][row, point] = printed[name]
     return noise
 
 

@@ -405,11 +405,26 @@ def test_series_resistance_lowers_gm_by_the_hand_figure():
 
 # NOISE AND RESISTOR FIGURES
 def test_printed_noise_fills_each_length_and_gate_voltage():
-    printed = {name: float(index) for index, name in enumerate(tables.figure_names(1.8))}
+    printed = {name: 1e-25 * index for index, name in enumerate(tables.figure_names(1.8))}
     noise = tables.channel_noise(printed, 1.8)
     points = len(tables.noise_axis(1.8))
     assert noise["nfet"].shape == noise["pfet"].shape == (len(tables.LENGTHS), points)
     assert noise["nfet"][0, 0] == printed["noise_xn0_0"] and noise["pfet"][4, 71] == printed["noise_xp4_71"]
+
+
+@pytest.mark.parametrize("share, broken", [(0.99, False), (1.01, True)])
+def test_printed_noise_just_past_its_ceiling_is_refused(share, broken):
+    printed = {name: 1e-23 for name in tables.figure_names(1.8)}
+    printed["noise_xp3_42"] = share * tables.NOISE_CEILING
+    if broken:
+        with pytest.raises(TableError, match="noise_xp3_42 is .* so the printed figure is broken"):
+            tables.channel_noise(printed, 1.8)
+    else:
+        assert tables.channel_noise(printed, 1.8)["pfet"].max() == printed["noise_xp3_42"]
+
+
+def test_runs_keep_model_warnings_out_of_the_log():
+    assert "set ng_nomodcheck" in spice.SPICEINIT.splitlines()
 
 
 def test_resistor_lines_from_the_two_lengths():
