@@ -41,7 +41,7 @@ The references are a 5 us record (13 beat periods, so every frequency lies on a 
 | RC | ss_hot | 20 ps | default | 384.6 ns | 0.37 | 0.37, 1.16 | 2.73 | 1737 |
 | RC | ss_hot | 20 ps | tight | 384.6 ns | 0.44 | 0.44, 1.21 | 2.74 | 2178 |
 
-The reference DFT resamples the record onto a uniform grid with a cubic spline and applies a Blackman-Harris window. A plain DFT lets the settling of the DC block leak into the IM3 bins. At tt at the lower level the IM3 bin then read 3.2 dB high, so IIP3 came out at 2.92 dBm against 4.51 dBm. With the window the DFT and the fit agree within 0.02 dB on the same records, and a fit of the first beat period equals one of the last.
+The reference DFT resamples the record onto a uniform grid with a cubic spline and applies a Blackman-Harris window. A plain DFT lets the settling of the DC block leak into the IM3 bins. On the records of the schematic reference at tt at the default tolerances it put the lower level's IM3 bin 3.2 dB high, so IIP3 came out at 2.92 dBm against 4.51 dBm. With the window the DFT and the fit agree within 0.02 dB on the same records, and a fit of the first beat period equals one of the last. These comparisons were made by a short script on the study's records, which the project does not keep.
 
 The candidates run on the RC netlist at every corner with the trapezoidal method, at the default tolerances and with Newton's tolerance a hundred times tighter (reltol 1e-5, "converged") while trtol is raised a hundredfold, which leaves the truncation error allowance and so the step as they were. The table gives iip3_dbm in dBm, and the CPU time of the two levels of one corner. Every candidate finished at every corner.
 

@@ -44,6 +44,8 @@ The swept fingers are used for it. Each drain is held by the VDS source through 
 
 The figure is the short-circuit noise at the terminals, so it includes the thermal noise of the series resistances and the flicker noise at 470 MHz, which is 4 % of the total for the 1 um nfet. Below threshold the channel term vanishes and what is left is the thermal noise of the series and body resistances through the junction capacitance, which is negligible in the amplifier. The build reads the drain admittance, |gds + j 2 pi f Cdd|, from the tables along VDS = VGS and refuses the corner if it times 1 Ohm exceeds 1 %. The header records the largest value of each type (`noise_load_share`). It was 4.0e-4 at most (ff_cold nfet), so the load takes all of the noise current.
 
+Before commit de9a32b the ff_cold deck printed five to seven of its 780 noise figures without their exponent (6.93 for 6.93e-24), at other points in each of three runs of the same deck. ngspice was writing BSIM4's parameter warnings at those moments, and the line it was printing lost its end. Every own ngspice run of the flow now sets `ng_nomodcheck`, as signoff does, and three more runs of that deck gave no broken figure. The build also refuses a figure above 1e-18 A^2/Hz of one finger, about 6,700 times the largest figure of the tables (1.50e-22 A^2/Hz, the ff_cold nfet, from `make tables` at commit de9a32b). The CI runs of commits d9c7a8e and 94ca4dc each built tables with broken figures, and the second one failed its sizing on them.
+
 ## Poly resistors
 
 The header holds, for res_high_po and res_xhigh_po at every width that Magic names (0.35, 0.69, 1.41, 2.85 and 5.73 um), the resistance and the capacitance to sub of one section as a line in the netlist's `l`.
