@@ -39,13 +39,8 @@ def command_layout(arguments):
 
 def command_parasitics(arguments):
     specification = spec.load(arguments.spec)
-    corners = {corner.name: corner for corner in specification.corners}
-    if arguments.corner not in corners:
-        raise spec.SpecError(f"{arguments.spec}: no corner named {arguments.corner!r}, "
-                             f"the corners are {', '.join(corners)}")
-    corner = corners[arguments.corner]
-    models = pdk.corner_models(corner.process, corner.res, corner.cap, corner.temp,
-                               {"vdd": corner.vdd, "cload": specification.cload})
+    corner = specification.corner(arguments.corner)
+    models = specification.bench_models(corner.name)
     build = Path("build", specification.name)
     rc = arguments.netlist or Path("build", "extracted", f"{specification.cell}.spice")
     nets = [net.strip() for net in arguments.nets.split(",") if net.strip()] if arguments.nets is not None else None
@@ -55,14 +50,6 @@ def command_parasitics(arguments):
                             [build / "benches" / f"{bench}.sp" for bench in ("ac", "noise")],
                             build / "parasitics" / corner.name, nets, arguments.jobs)
     print(text, end="")
-
-
-def _corner(specification, name):
-    for corner in specification.corners:
-        if corner.name == name:
-            return corner
-    raise spec.SpecError(f"no corner named {name!r}, the corners are "
-                         f"{', '.join(corner.name for corner in specification.corners)}")
 
 
 def command_tables(arguments):
@@ -88,7 +75,7 @@ def command_table_check(arguments):
 
 def command_tables_benchmark(arguments):
     specification = spec.load(arguments.spec)
-    found = tables.benchmark(_corner(specification, arguments.corner), arguments.samples)
+    found = tables.benchmark(specification.corner(arguments.corner), arguments.samples)
     print(f"{found['corner']}: {found['points']} bias points in one run took {1e3 * found['batch_s']:.3f} ms of CPU "
           f"a point, and {found['samples']} points with a model load each took {1e3 * found['single_s']:.0f} ms a "
           f"point, a ratio of {found['ratio']:.0f}")
@@ -127,7 +114,7 @@ def command_tone_figures(arguments):
     folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise tone.ToneError("no run folder: give --folder or set SIGNOFF_DIR")
-    plan = tone.Plan(*specification.tones, specification.tone_levels, specification.reference)
+    plan = tone.Plan.of(specification)
     print(tone.report(plan, folder), end="")
 
 

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from . import netlist, pdk, spice
+from . import netlist, spice
 
 SAMPLED = ("ac",)  # the testbenches that the mismatch rows read, so sign-off runs them on every sample too
 
@@ -11,17 +11,12 @@ class CostError(Exception):
 
 def measure(spec, corner_name, cell, folder, jobs):
     """CPU seconds of one run of every testbench on one netlist at one corner, one thread each."""
-    corners = {corner.name: corner for corner in spec.corners}
-    if corner_name not in corners:
-        raise CostError(f"no corner named {corner_name!r}, the corners are {', '.join(corners)}")
-    corner = corners[corner_name]
+    models = spec.bench_models(corner_name)
     cell = Path(cell).resolve()
     if not cell.is_file():
         raise CostError(f"{cell}: no such netlist (signoff extract writes it)")
-    models = pdk.corner_models(corner.process, corner.res, corner.cap, corner.temp,
-                               {"vdd": corner.vdd, "cload": spec.cload})
     places = [spice.prepare(Path(folder) / bench,
-                            spice.deck(f"{spec.cell} {bench} testbench at {corner.name}", models, cell,
+                            spice.deck(f"{spec.cell} {bench} testbench at {corner_name}", models, cell,
                                        netlist.bench(bench, spec)))
               for bench in netlist.BENCHES]
     usage = spice.each(spice.timed, places, jobs, spice.SpiceError)

@@ -46,7 +46,7 @@ def bench(name, spec, tone=None, levels=None):
     low, high = spec.band
     dut = {"vss": "0"}
     tone = tone or TONE
-    plan = tones.Plan(*spec.tones, spec.tone_levels, spec.reference)
+    plan = tones.Plan.of(spec)
     return render(f"{name}.sp.j2", cell=spec.cell, design=spec.name, bits=spec.codes - 1,
                   dut_nets=[dut.get(port, port) for port in ports(spec)],
                   codes=codes(spec), low=low, high=high, low_mhz=round(low / 1e6), high_mhz=round(high / 1e6),

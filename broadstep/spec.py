@@ -3,7 +3,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .pdk import PROCESSES
+from .pdk import PROCESSES, corner_models
 
 KITS = ("sky130",)
 
@@ -96,6 +96,19 @@ class Spec:
     @property
     def units(self):
         return 2 ** (self.codes - 1)
+
+    def corner(self, name):
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        raise SpecError(f"no corner named {name!r}, the corners are "
+                        f"{', '.join(corner.name for corner in self.corners)}")
+
+    def bench_models(self, name):
+        """Model lines of one corner with the parameters every testbench reads, as signoff gives them."""
+        corner = self.corner(name)
+        return corner_models(corner.process, corner.res, corner.cap, corner.temp,
+                             {"vdd": corner.vdd, "cload": self.cload})
 
     def enabled(self, index, code):
         """Slice `index` has its gates on `in` at `code`: bit k joins slice k at code k and above, S0 is always on."""

@@ -36,6 +36,10 @@ class Plan:
     levels: tuple  # dBm per tone, at the input
     reference: float  # Ohm
 
+    @classmethod
+    def of(cls, spec):
+        return cls(*spec.tones, spec.tone_levels, spec.reference)
+
     @property
     def im3_low(self):
         return 2 * self.first - self.second

@@ -1,11 +1,10 @@
 import json
-import math
 import shutil
 import threading
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import netlist, pdk, spice, tone
+from . import netlist, spice, tone
 
 GRID_PERIODS = 13  # beat periods in 5 us, a whole period of every tone on the 200 kHz grid
 
@@ -61,15 +60,10 @@ def deck(spec, setting, level, models, cell):
 
 def prepare(spec, setting, netlists, folder):
     """Run folders of both levels of one setting."""
-    corners = {corner.name: corner for corner in spec.corners}
-    if setting.corner not in corners:
-        raise StudyError(f"no corner named {setting.corner!r}, the corners are {', '.join(corners)}")
-    corner = corners[setting.corner]
+    models = spec.bench_models(setting.corner)
     cell = Path(netlists[setting.netlist]).resolve()
     if not cell.is_file():
         raise StudyError(f"{cell}: no such netlist")
-    models = pdk.corner_models(corner.process, corner.res, corner.cap, corner.temp,
-                               {"vdd": corner.vdd, "cload": spec.cload})
     folder = Path(folder) / setting.label
     if folder.exists():
         shutil.rmtree(folder)
@@ -79,7 +73,7 @@ def prepare(spec, setting, netlists, folder):
 
 def analyse(spec, setting, places, usage):
     records = [tone.read_one(place / f"tone_{level}.raw") for level, place in enumerate(places)]
-    plan = tone.Plan(*spec.tones, spec.tone_levels, spec.reference)
+    plan = tone.Plan.of(spec)
     method = tone.project if setting.analysis == "dft" else tone.fit
     found, inside = tone.figures(plan, records, method)
     result = {**asdict(setting), "label": setting.label, "record_ns": 1e9 * setting.periods * plan.beat,

@@ -34,7 +34,7 @@ def test_missing_netlist_fails(read, tmp_path):
 
 
 def test_unknown_corner_fails(read, tmp_path):
-    with pytest.raises(cost.CostError, match="no corner named 'nokit'"):
+    with pytest.raises(spec.SpecError, match="no corner named 'nokit'"):
         cost.measure(read, "nokit", CUBIC, tmp_path, 1)
 
 

@@ -122,7 +122,7 @@ def test_deck_of_each_level_holds_the_setting(read, plan, kit, tmp_path):
 
 def test_unknown_corner_fails(read, tmp_path):
     setting = Setting("schematic", "nocorner", 100e-12, "trap", "default", 1, "fit")
-    with pytest.raises(StudyError, match="no corner named 'nocorner', the corners are tt, ss_hot"):
+    with pytest.raises(spec.SpecError, match="no corner named 'nocorner', the corners are tt, ss_hot"):
         tone_study.prepare(read, setting, {"schematic": tmp_path / "cell.spice"}, tmp_path)
 
 

@@ -164,7 +164,7 @@ def standin(spec, case, folder):
 def measure(spec, case, log, folder, wanted):
     """Figures of one run: the tone figures from its records, the others from its log."""
     if case.bench == "tone":
-        plan = tone.Plan(*spec.tones, spec.tone_levels, spec.reference)
+        plan = tone.Plan.of(spec)
         found, _ = tone.figures(plan, tone.read(folder))
         return found
     return spice.figures(log, wanted, Path(folder) / "run.log")
