@@ -110,7 +110,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - B4
      - Pin read from the interpolated v(in) loses about 0.13 dB at a 100 ps step.
      - medium
-     - Pin comes from the source amplitude. The DC block is 10 nF against about 3.5 pF of code 3 Cin, which costs about 0.003 dB.
+     - Pin comes from the source amplitude. The DC block is 10 nF against about 3.6 pF of code 3 Cin (CI run of commit ff7e099), which costs about 0.003 dB.
      - The cubic case of the bench check, whose IIP3 is analytic (within 0.5 dB, and 0.02 dB off in the CI run of commit d9c7a8e).
    * - B5
      - Two designs at 30 minutes each fill the 60 minutes of CI, and at a 20 ps step one tone run alone costs more than the whole job.

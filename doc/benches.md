@@ -15,7 +15,7 @@ Only the ac testbench runs on the mismatch samples, because the sample rows of t
 
 ## Two-tone test
 
-The tones come from the specification (673 and 675.6 MHz, 2.6 MHz apart), and the template computes the IM3 products (2 x 673 - 675.6 = 670.4 MHz and 678.2 MHz) and the beat period (384.6 ns). Each tone is a sine source in series with the other, so both reach the DC block from one ideal source. The first level is -30 dBm a tone on 50 Ohm (10 mV peak) and the second is 6 dB higher (19.95 mV peak). Pin comes from the source amplitude. The 10 nF block against a code 3 Cin of about 3.5 pF (cin_c3_470_ff on the RC netlist at tt) divides the input by about 0.003 dB.
+The tones come from the specification (673 and 675.6 MHz, 2.6 MHz apart), and the template computes the IM3 products (2 x 673 - 675.6 = 670.4 MHz and 678.2 MHz) and the beat period (384.6 ns). Each tone is a sine source in series with the other, so both reach the DC block from one ideal source. The first level is -30 dBm a tone on 50 Ohm (10 mV peak) and the second is 6 dB higher (19.95 mV peak). Pin comes from the source amplitude. The 10 nF block against a code 3 Cin of about 3.6 pF (cin_c3_470_ff at tt, 3,564 fF, in the CI run of commit ff7e099) divides the input by about 0.003 dB.
 
 The deck saves only v(out), runs the transient once a level with a reset between them, and writes one beat period after 50 ns of settling to `tone_0.raw` and `tone_1.raw`. The post script `broadstep tone-figures` fits each record by least squares at the known frequencies, weighted by the time each point stands for.
 
@@ -76,7 +76,7 @@ The tone testbench therefore runs at a 150 ps step with reltol 1e-5 and trtol 70
 | tone | 256 s (two levels) | 5 | 1281 s |
 | all | | 50 | 2064 s |
 
-The tone testbench takes about 60 % of the sign-off's simulation time, and the ac testbench on the mismatch samples most of the rest. The fit of the post script takes about a second a run.
+The tone testbench takes about 60 % of the sign-off's simulation time, and the ac testbench on the mismatch samples most of the rest. The post script took 1.5 s of wall time on the ss_hot records of the CI run of commit ff7e099.
 
 The CI run of commit d9c7a8e (`.ci/run` with an empty HOME in a clean clone) took 900 s for `make test` on 8 cores and 50 min of CPU in all. The steps took:
 
@@ -90,7 +90,7 @@ The CI run of commit d9c7a8e (`.ci/run` with an empty HOME in a clean clone) too
 | `signoff run`: spec | 418 s |
 | virtual environment, device tables and the rest | about 60 s |
 
-pytest and the spec check are from the CI log. The other steps were timed by running their make targets again in the same clone. Within the spec check the 45 runs of the ac, noise and iso testbenches ended after about 1.5 min, and the five tone runs took the rest, because signoff started them last.
+pytest and the spec check are from the CI log. The other steps were timed by running their make targets again in the same clone. By the times of its run folders, the 45 runs of the ac, noise and iso testbenches ended about 1.5 min into the spec check, and the five tone runs took the rest, because signoff started them last.
 
 One design thus adds about 9.5 min to CI on 8 cores (its own checks, sizing, layout and sign-off), inside the 20 min allowed. On two cores the job would need at least its 50 min of CPU over two, about 25 min, and a second design would add about 20 min more (the 34 min of CPU of its sign-off, with its sizing), so two designs would take about 45 of the 60 min. This is an estimate from the CPU times, not a run on two cores.
 
