@@ -4,6 +4,14 @@ from pathlib import Path
 GRID = 0.005  # um
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
+# RATINGS
+# The kit characterises its 1.8 V cells from 1.28 to 1.95 V and from -40 to 100 C (the corners of the
+# sky130_fd_sc_hd Liberty files), and the specification reader holds every supply and temperature to that range.
+SUPPLY_RANGE = (1.28, 1.95)  # V
+TEMPERATURE_RANGE = (-40.0, 100.0)  # C
+# A tenth of the inverter's fT at its trip point at ss_hot (10.8 GHz in the device tables), rounded down.
+BAND_CEILING = 1e9  # Hz
+
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 FINGER_WIDTH = {"nfet": 4.0, "pfet": 4.0}  # um, units, switches and replica alike, inside the 3 to 5 um model bin

@@ -3,7 +3,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .pdk import PROCESSES, corner_models
+from .pdk import BAND_CEILING, PROCESSES, SUPPLY_RANGE, TEMPERATURE_RANGE, corner_models
 
 KITS = ("sky130",)
 
@@ -153,6 +153,52 @@ def quantity(data, key, expected, where):
     return value * scale
 
 
+def _shown(value, unit):
+    return f"{value / UNITS[unit][1]:.6g} {unit}"
+
+
+def bounded(data, key, expected, where, low=None, high=None, above=None, why=""):
+    """A quantity held to [low, high], or above `above` alone; the error gives the key, its value and the range."""
+    value = quantity(data, key, expected, where)
+    unit = data[key]["unit"]
+    if above is not None and not value > above:
+        raise SpecError(f"{where}: '{key}' is {_shown(value, unit)}, and must be above {_shown(above, unit)}{why}")
+    if (low is not None and value < low) or (high is not None and value > high):
+        if low is None:
+            allowed = f"at most {_shown(high, unit)}"
+        elif high is None:
+            allowed = f"at least {_shown(low, unit)}"
+        else:
+            allowed = f"within {_shown(low, unit).split()[0]} to {_shown(high, unit)}"
+        raise SpecError(f"{where}: '{key}' is {_shown(value, unit)}, and must lie {allowed}{why}")
+    return value
+
+
+SUPPLY_WHY = ", the range over which the kit characterises its 1.8 V devices"
+TEMPERATURE_WHY = ", the kit's model range"
+CEILING_WHY = ", a tenth of the inverter's fT at its trip point at ss_hot"
+
+
+def _supply(data, where):
+    return bounded(data, "vdd", "voltage", where, low=SUPPLY_RANGE[0], high=SUPPLY_RANGE[1], why=SUPPLY_WHY)
+
+
+def _tones_in_band(tone, band):
+    """Both tones and both IM3 products must fall in the band, where the amplifier is specified."""
+    low, high = band
+    first = quantity(tone, "first", "frequency", "two_tone")
+    second = quantity(tone, "second", "frequency", "two_tone")
+    unit = tone["first"]["unit"]
+    span = f"the band, {_shown(low, unit).split()[0]} to {_shown(high, unit)}"
+    for key, value in (("first", first), ("second", second)):
+        if not low <= value <= high:
+            raise SpecError(f"two_tone: '{key}' is {_shown(value, tone[key]['unit'])}, and must lie within {span}")
+    for name, value in (("lower IM3 product (2 x first - second)", 2 * first - second),
+                        ("upper IM3 product (2 x second - first)", 2 * second - first)):
+        if not low <= value <= high:
+            raise SpecError(f"two_tone: the {name} is {_shown(value, unit)}, and must lie within {span}")
+
+
 def _limits(data):
     found = {}
     for name, row in _table(data, "limits", "specification").items():
@@ -194,8 +240,9 @@ def _corners(data):
         res, cap = row.get("res", "typ"), row.get("cap", "typ")
         if res not in ("typ", "low", "high") or cap not in ("typ", "low", "high"):
             raise SpecError(f"{where}: res and cap are typ, low or high")
-        corners.append(Corner(name, process, quantity(row, "vdd", "voltage", where),
-                              quantity(row, "temp", "temperature", where), res, cap))
+        temp = bounded(row, "temp", "temperature", where, low=TEMPERATURE_RANGE[0], high=TEMPERATURE_RANGE[1],
+                       why=TEMPERATURE_WHY)
+        corners.append(Corner(name, process, _supply(row, where), temp, res, cap))
     if len({corner.name for corner in corners}) != len(corners):
         raise SpecError("corner: two corners share a name")
     if "tt" not in {corner.name for corner in corners}:
@@ -234,7 +281,7 @@ def parse(text, origin="specification"):
     mismatch = _table(data, "mismatch", origin)
 
     low = quantity(band, "low", "frequency", "band")
-    high = quantity(band, "high", "frequency", "band")
+    high = bounded(band, "high", "frequency", "band", high=BAND_CEILING, why=CEILING_WHY)
     if not 0 < low < high:
         raise SpecError("band: low must be positive and below high")
     codes = _plain(gain, "codes", int, "gain")
@@ -246,12 +293,12 @@ def parse(text, origin="specification"):
 
     spec = Spec(
         name=name, kit=kit, cell=cell,
-        vdd=quantity(supply, "vdd", "voltage", "supply"),
+        vdd=_supply(supply, "supply"),
         band=(low, high),
-        cload=quantity(load, "capacitance", "capacitance", "load"),
+        cload=bounded(load, "capacitance", "capacitance", "load", above=0),
         codes=codes,
-        step_db=quantity(gain, "step", "ratio", "gain"),
-        feedback=quantity(gain, "feedback", "resistance", "gain"),
+        step_db=bounded(gain, "step", "ratio", "gain", above=0),
+        feedback=bounded(gain, "feedback", "resistance", "gain", above=0),
         tones=(quantity(tone, "first", "frequency", "two_tone"), quantity(tone, "second", "frequency", "two_tone")),
         reference=quantity(tone, "reference", "resistance", "two_tone"),
         tone_levels=_tone_levels(tone),
@@ -262,6 +309,9 @@ def parse(text, origin="specification"):
     )
     if spec.tones[0] >= spec.tones[1]:
         raise SpecError("two_tone: the first tone must lie below the second")
+    _tones_in_band(tone, spec.band)
+    step = spec.limits["step"]
+    bounded(gain, "step", "ratio", "gain", low=step.low, high=step.high, why=", the step row of the limits")
     headroom = spec.limits["iip3"].low - spec.tone_levels[1] if spec.limits["iip3"].low is not None else math.inf
     if headroom < TONE_HEADROOM:
         raise SpecError(f"two_tone: the upper level, {spec.tone_levels[1]:g} dBm a tone, must lie at least "

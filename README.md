@@ -20,6 +20,22 @@ The flow needs these tools on PATH, with sky130A under `$PDK_ROOT`:
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`), and such a design is not released.
 
+## Specification
+
+Each design is one TOML file in `specs/`. Every quantity is a `{value, unit}` pair, and the reader refuses a file with one error that names the key, its value and the allowed range, before anything is written. It holds these bounds besides the units and the keys:
+
+| key | allowed |
+|---|---|
+| `supply.vdd` and the `vdd` of every corner | 1.28 to 1.95 V |
+| `temp` of every corner | -40 to 100 C |
+| `process` of every corner | tt, ss, ff, sf or fs |
+| `band.high` | at most 1 GHz, and above `band.low` |
+| `load.capacitance`, `gain.feedback` | above 0 |
+| `gain.step` | above 0 dB, and inside the step row of the limits |
+| `two_tone.first`, `two_tone.second` and both IM3 products | inside the band |
+
+The supply and temperature range is the span of the kit's own corners for its 1.8 V cells (the sky130_fd_sc_hd Liberty files run from 1.28 to 1.95 V and from -40 to 100 C), and no corner of the kit runs them above 1.95 V. The band ceiling is a tenth of the inverter's fT at its trip point at ss_hot, 10.8 GHz in the device tables for the finger ratio of tvws-rf-amp, rounded down. A feedback amplifier with 12 dB of closed-loop gain and a picofarad-class load loses its flatness well before that. `tests/test_spec.py` reads the Liberty file names and the device tables and fails when either bound no longer follows from them.
+
 ## Flow
 
 | step | command | output |
