@@ -11,7 +11,7 @@ SAMPLES ?= 20
 	test unit clean
 .PHONY: $(addprefix build-,$(DESIGNS)) $(addprefix signoff-,$(DESIGNS)) $(addprefix table-check-,$(DESIGNS)) \
 	$(addprefix size-,$(DESIGNS)) $(addprefix resize-,$(DESIGNS)) $(addprefix model-check-,$(DESIGNS)) \
-	bench-check $(addprefix bench-check-,$(DESIGNS))
+	bench-check $(addprefix bench-check-,$(DESIGNS)) ring-check ring-draw $(addprefix ring-check-,$(DESIGNS))
 
 all: signoff
 
@@ -117,6 +117,17 @@ mc: netlist $(if $(filter 1,$(SCHEMATIC)),,layout)
 	$(MC_SIM)
 	$(BIN)/broadstep mc-report specs/$(DESIGN).toml --values $(MC_OUT)/spec/values.csv --sim "$(MC_SIM)"
 
+# GUARD RING
+# The check reads the layout that the last build wrote. The draw is a score, not a gate, and CI does not run it.
+$(addprefix ring-check-,$(DESIGNS)): ring-check-%: $(VENV)/installed
+	$(BIN)/broadstep check-ring build/$*/gds/*.gds
+
+ring-check: ring-check-$(DESIGN)
+
+ring-draw: layout
+	@[ -n "$(SEED)" ] && [ -n "$(COUNT)" ] || { echo "ring-draw needs SEED=N and COUNT=M" >&2; exit 1; }
+	$(BIN)/broadstep ring-draw build/$(DESIGN)/gds/*.gds --seed $(SEED) --count $(COUNT)
+
 # TESTS
 unit: tables
 	$(BIN)/pytest -q
@@ -127,6 +138,7 @@ test: unit
 		$(MAKE) --no-print-directory model-check-$$design || status=1; \
 		$(MAKE) --no-print-directory bench-check-$$design || status=1; \
 		$(MAKE) --no-print-directory signoff-$$design || status=1; \
+		$(MAKE) --no-print-directory ring-check-$$design || status=1; \
 	done; exit $$status
 
 clean:

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from . import cost, lookup, model, netlist, optimise, parasitics, pdk, sizing, spec, spice, tables, tone, tone_study
-from .checks import montecarlo
+from .checks import montecarlo, ring, ringdraw
 
 ROOT = Path.cwd()
 
@@ -161,11 +161,29 @@ def command_bench_cost(arguments):
     print(f"wrote {folder / 'table.md'}")
 
 
+def command_check_ring(arguments):
+    found = ring.check(arguments.gds)
+    for line in found.lines():
+        print(line)
+    return 0 if found.passed else 1
+
+
+def command_ring_draw(arguments):
+    results = ringdraw.score(arguments.gds, arguments.seed, arguments.count)
+    text = ringdraw.report(arguments.gds, arguments.seed, results)
+    folder = arguments.gds.parent.parent / "ring-draw"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"seed_{arguments.seed}.md").write_text(text)
+    print(text, end="")
+    print(f"wrote {folder / f'seed_{arguments.seed}.md'}")
+
+
 COMMANDS = {"check": command_check, "netlist": command_netlist, "layout": command_layout,
             "parasitics": command_parasitics, "tables": command_tables, "table-check": command_table_check,
             "tables-benchmark": command_tables_benchmark, "size": command_size, "model-check": command_model_check,
             "tone-figures": command_tone_figures, "tone-study": command_tone_study, "bench-cost": command_bench_cost,
-            "mc-report": command_mc_report, "bench-check": command_bench_check}
+            "mc-report": command_mc_report, "bench-check": command_bench_check,
+            "check-ring": command_check_ring, "ring-draw": command_ring_draw}
 
 
 def main(argv=None):
@@ -219,12 +237,18 @@ def main(argv=None):
     costed.add_argument("--corner", default="tt")
     costed.add_argument("--netlist", type=Path, help="RC netlist, build/extracted/CELL.spice by default")
     costed.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs, one by default so none shares a core")
+    ringed = commands.add_parser("check-ring", help="the p+ tap guard ring of a layout: closed, enclosing, contacted, on vss")
+    ringed.add_argument("gds", type=Path, help="layout, such as build/NAME/gds/CELL.gds")
+    drawn = commands.add_parser("ring-draw", help="score of the guard-ring check on random cuts, narrowings and shifts")
+    drawn.add_argument("gds", type=Path, help="layout, such as build/NAME/gds/CELL.gds")
+    drawn.add_argument("--seed", type=int, required=True)
+    drawn.add_argument("--count", type=int, required=True, help="number of mutants")
     arguments = parser.parse_args(argv)
     try:
         status = COMMANDS[arguments.command](arguments)
     except (spec.SpecError, sizing.SizingError, pdk.KitError, parasitics.StudyError, spice.SpiceError,
             lookup.TableError, model.ModelError, optimise.SizingFailed, tone.ToneError,
-            tone_study.StudyError, montecarlo.MonteCarloError, cost.CostError) as error:
+            tone_study.StudyError, montecarlo.MonteCarloError, cost.CostError, ring.RingError) as error:
         print(f"broadstep: {error}", file=sys.stderr)
         return 1
     return status or 0

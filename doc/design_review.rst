@@ -30,18 +30,18 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - 4
      - A half-length load resistor moves code 3 gain by only 0.6 to 1.0 dB, so no gain row fails and the fault entry would fail CI.
      - high
-     - Not built yet. The fault must list lvs, the layout check and a gain row only where the prediction says it falls. signoff does not compare resistor bodies in LVS, so the lvs part needs a 'tool:' row or another catch.
-     - The fault entry, not planted yet.
+     - The patch draws every section of Rup and Rdn at half length in the layout only (``tests/faults/layout_half_length_load.patch``). signoff's lvs compares resistor lengths, and reports L = 4.605 um in the schematic against 2.3 um in the layout. For the committed sizing the sizing report predicts gain_max_698 at ss_hot of 11.55 dB with the fault, under the 12 dB limit, so the gain entry is planted as well. The review's 0.6 to 1.0 dB loss belonged to the plan's first sizing.
+     - The fault entries half-length-load-lvs and half-length-load-gain-max-698. In ``signoff run signoff/tvws-rf-amp.toml -j 4`` on the work tree ahead of the commit that added them, both were caught, the gain row at 11.55 dB at ss_hot against 13.05 dB without the fault. ``tests/test_faults.py`` holds the prediction under the limit.
    * - 5
      - A half-width input device is caught only in S0.
      - medium
-     - Not built yet. The fault goes on S0.
-     - The fault entry, not planted yet.
+     - The patch draws S0's unit nfet, the device with the larger gm share, at 2 um fingers instead of 4 um in the layout only (``tests/faults/layout_half_width_slice.patch``). The sizing report predicts step 1 of 7.40 to 7.58 dB with the fault.
+     - The fault entries half-width-slice-lvs, half-width-slice-step1-470 and half-width-slice-step1-698, all caught in the same run. Step 1 reached 7.64 to 7.72 dB at 470 MHz and 7.61 to 7.68 dB at 698 MHz over the five corners. The review asked for a prediction at least 0.5 dB past the limit. The prediction is 0.40 dB past it, so that test in ``tests/test_faults.py`` is a listed miss (strict xfail).
    * - 6
      - ``out`` shorted to ``vdd`` gives a zero AC output, so the logarithm fails and ngspice voids the run.
      - medium
      - The ac, noise and iso testbenches floor every magnitude before the logarithm and divide only by floored values. The tone testbench prints a failing IIP3 when its slopes leave their bands.
-     - ``tests/test_benches.py`` runs the ac, noise and iso testbenches on a stand-in with ``out`` tied to ``vdd`` and the ac testbench on one whose output lies just above and just below the floor. Gain, steps and noise print finite failing figures with no ngspice error. The isolation of that stand-in reads about 146 dB and passes its row, which stays a listed miss of the tests (the fault is caught on lvs and the supply current instead).
+     - ``tests/test_benches.py`` runs the ac, noise and iso testbenches on a stand-in with ``out`` tied to ``vdd`` and the ac testbench on one whose output lies just above and just below the floor. Gain, steps and noise print finite failing figures with no ngspice error. The isolation of that stand-in reads about 146 dB and passes its row, which stays a listed miss of the tests. The fault entry output-short-lvs is caught. signoff can't extract a layout whose ports ``out`` and ``vdd`` are shorted, so the entries on gain_max_470 and supply_current_c3 get no value and stay on the pending list with a 'tool:' reason. ``tests/test_faults.py`` stands in for them with the ac testbench at tt on the schematic with ``out`` strapped to ``vdd`` through 0.1 Ohm: gain_max_470 reads -50.2 dB and supply_current_c3 33.7 mA.
    * - 7
      - Continuous widths cannot be drawn at a fixed finger width, and a replica in another model bin moves its trip point.
      - medium
