@@ -74,6 +74,7 @@ bench-check: bench-check-$(DESIGN)
 $(addprefix build-,$(DESIGNS)): build-%: size-%
 	$(BIN)/broadstep netlist specs/$*.toml
 	$(BIN)/broadstep layout specs/$*.toml
+	$(BIN)/broadstep lef specs/$*.toml
 
 $(addprefix signoff-,$(DESIGNS)): signoff-%: build-%
 	signoff run signoff/$*.toml
@@ -128,6 +129,49 @@ ring-draw: layout
 	@[ -n "$(SEED)" ] && [ -n "$(COUNT)" ] || { echo "ring-draw needs SEED=N and COUNT=M" >&2; exit 1; }
 	$(BIN)/broadstep ring-draw build/$(DESIGN)/gds/*.gds --seed $(SEED) --count $(COUNT)
 
+# LEF
+# views/NAME holds the committed copy, and signoff's rebuilt check fails when it differs from the LEF of the build.
+.PHONY: lef lef-view $(addprefix lef-,$(DESIGNS)) $(addprefix lef-view-,$(DESIGNS))
+
+$(addprefix lef-,$(DESIGNS)): lef-%: $(VENV)/installed
+	$(BIN)/broadstep layout specs/$*.toml
+	$(BIN)/broadstep lef specs/$*.toml
+
+$(addprefix lef-view-,$(DESIGNS)): lef-view-%: lef-%
+	mkdir -p views/$*
+	cp build/$*/lef/*.lef views/$*/
+
+lef: lef-$(DESIGN)
+
+lef-view: lef-view-$(DESIGN)
+
+# VERILOG-A
+# veriloga-NAME writes and compiles the model of the design's last sign-off run. va-check-NAME checks it, and then
+# the committed copy in views/NAME, against that run, so a stale model fails CI. Two extractions of one layout
+# differ in the last digits, so the regenerated model is not compared byte for byte. veriloga-view-NAME writes the
+# committed copy. RUN=FOLDER reads another run.
+.PHONY: veriloga va-check veriloga-view $(addprefix veriloga-,$(DESIGNS)) $(addprefix va-check-,$(DESIGNS)) \
+	$(addprefix veriloga-view-,$(DESIGNS))
+VERILOGA_RUN = $(if $(RUN),--run $(RUN))
+
+$(addprefix veriloga-,$(DESIGNS)): veriloga-%: $(VENV)/installed
+	$(BIN)/broadstep veriloga specs/$*.toml $(VERILOGA_RUN)
+
+$(addprefix va-check-,$(DESIGNS)): va-check-%: $(VENV)/installed
+	$(BIN)/broadstep va-check specs/$*.toml $(VERILOGA_RUN)
+	$(BIN)/broadstep va-check specs/$*.toml $(VERILOGA_RUN) --model views/$*/*.va
+
+$(addprefix veriloga-view-,$(DESIGNS)): veriloga-view-%: $(VENV)/installed
+	$(BIN)/broadstep veriloga specs/$*.toml $(VERILOGA_RUN)
+	mkdir -p views/$*
+	cp build/$*/veriloga/*.va views/$*/
+
+veriloga: veriloga-$(DESIGN)
+
+va-check: va-check-$(DESIGN)
+
+veriloga-view: veriloga-view-$(DESIGN)
+
 # TESTS
 unit: tables
 	$(BIN)/pytest -q
@@ -138,6 +182,8 @@ test: unit
 		$(MAKE) --no-print-directory model-check-$$design || status=1; \
 		$(MAKE) --no-print-directory bench-check-$$design || status=1; \
 		$(MAKE) --no-print-directory signoff-$$design || status=1; \
+		$(MAKE) --no-print-directory veriloga-$$design || status=1; \
+		$(MAKE) --no-print-directory va-check-$$design || status=1; \
 		$(MAKE) --no-print-directory ring-check-$$design || status=1; \
 	done; exit $$status
 

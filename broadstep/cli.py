@@ -186,6 +186,65 @@ COMMANDS = {"check": command_check, "netlist": command_netlist, "layout": comman
             "check-ring": command_check_ring, "ring-draw": command_ring_draw}
 
 
+# LEF
+def command_lef(arguments):
+    from .views import lef
+
+    specification = spec.load(arguments.spec)
+    build = Path("build", specification.name)
+    try:
+        path = lef.write(specification, build / "gds" / f"{specification.cell}.gds", build / "lef")
+    except lef.LefError as error:
+        print(f"broadstep: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {path}")
+
+
+COMMANDS["lef"] = command_lef
+
+
+# VERILOG-A
+def _run(arguments, specification):
+    return arguments.run or Path("build", "signoff", specification.name)
+
+
+def command_veriloga(arguments):
+    from .views import veriloga
+
+    specification = spec.load(arguments.spec)
+    for path in veriloga.write(specification, _run(arguments, specification),
+                               Path("build", specification.name, "veriloga")):
+        print(f"wrote {path}")
+
+
+def command_va_check(arguments):
+    from .checks import veriloga as va_check
+
+    specification = spec.load(arguments.spec)
+    folder = Path("build", specification.name, "veriloga")
+    if arguments.model:
+        folder = folder / "given"
+    rows, text = va_check.check(specification, _run(arguments, specification), folder, arguments.jobs, arguments.model)
+    print(text, end="")
+    print(f"wrote {folder / 'check.md'}")
+    return 0 if all(row.passed for row in rows) else 1
+
+
+def veriloga_parsers(commands):
+    for name, about in (("veriloga", "Verilog-A model of the figures of a sign-off run, compiled with OpenVAF"),
+                        ("va-check", "the compiled Verilog-A model against the transistor figures of its run at tt")):
+        parsed = commands.add_parser(name, help=about)
+        parsed.add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
+        parsed.add_argument("--run", type=Path, help="sign-off run folder, build/signoff/NAME by default")
+        if name == "va-check":
+            parsed.add_argument("--jobs", type=int, help="parallel ngspice runs, three by default")
+            parsed.add_argument("--model", type=Path, help="check this Verilog-A file, such as the committed one, "
+                                                           "instead of the one broadstep veriloga built")
+
+
+COMMANDS.update({"veriloga": command_veriloga, "va-check": command_va_check})
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="broadstep")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -243,6 +302,9 @@ def main(argv=None):
     drawn.add_argument("gds", type=Path, help="layout, such as build/NAME/gds/CELL.gds")
     drawn.add_argument("--seed", type=int, required=True)
     drawn.add_argument("--count", type=int, required=True, help="number of mutants")
+    abstract = commands.add_parser("lef", help="LEF abstract of the built layout, written by Magic")
+    abstract.add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
+    veriloga_parsers(commands)
     arguments = parser.parse_args(argv)
     try:
         status = COMMANDS[arguments.command](arguments)

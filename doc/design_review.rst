@@ -50,8 +50,8 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - 8
      - The LEF was written after sign-off, so sign-off judged a stale one.
      - medium
-     - Not built yet. Magic writes the LEF after the layout, and a rebuilt entry compares it.
-     - A clean-clone CI run once the LEF exists.
+     - ``broadstep lef`` has Magic write the LEF abstract from the GDS right after the layout, in ``make build-NAME``. The committed copy in ``views/NAME/`` is the one that signoff's lef check judges, and a rebuilt entry compares it with the LEF of the build.
+     - The lef and rebuilt items of ``signoff run`` in the CI run of the commit that added them. ``tests/test_lef.py`` checks the size, the pins and a byte-equal rebuild.
    * - 9
      - CI time, with the two-tone run on the extracted netlist at 3 to 7 minutes.
      - medium
@@ -65,8 +65,8 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - R1
      - A Verilog-A model that takes its noise from the code 3 figure is far too quiet at the low codes. On the extracted netlist at tt (``signoff run`` in a clean clone at commit e4eee65), the ac testbench gives 11.4 nV/rtHz at code 0 against 1.25 nV/rtHz at code 3 (470 MHz), a factor of 9.
      - medium
-     - The ac testbench prints noise at every code. The Verilog-A model must build its noise table from those figures, and its check must compare .noise of the compiled model with the transistor bench at codes 0 and 3.
-     - Not built yet. The rule stands in the pending row of the Verilog-A model.
+     - The noise testbench prints noise at every code. The Verilog-A model takes the noise of every code and corner from those figures of the sign-off run, and its check runs the noise testbench on the compiled model.
+     - ``broadstep va-check`` in ``make test`` compares the model's noise with the transistors' at codes 0 and 3 within 10 %. On the run the committed model was made from, the two lie 0.01 to 0.04 % apart at tt. The planted bug that writes the noise in V/rtHz fails the check (``tests/test_veriloga.py``).
    * - R2
      - A fixed output pole of at least 1 GHz uses up the gain and current margins. We ran the ac testbench on the schematic (``signoff sim ... ac --schematic``) with a copy of sizing.json at commit 28e9263 whose load_up and load_down sections were raised from 2 to 3 and to 4. 1.5 times the load conductance (three sections a side) still left the pole near 0.93 GHz at ss_hot, lowered gain_max_698 there from 14.28 to 12.93 dB, and raised the ff_cold current from 6.52 to 7.01 mA. Twice the load conductance missed gain_max_698 (11.69 dB).
      - medium

@@ -1,9 +1,8 @@
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
-from .. import pdk
+from .. import gdsfile, pdk
 
 DEVICE_LAYERS = ("diff", "poly", "poly_res", "rpm", "urpm")
 STACK = (("li1", "mcon", "met1"), ("met1", "via", "met2"), ("met2", "via2", "met3"), ("met3", "via3", "met4"))
@@ -49,14 +48,7 @@ class Ring:
 
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise RingError(f"{path}: no such GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingError(f"{path}: not a readable GDS file ({str(error).splitlines()[0]})") from None
+    layout = gdsfile.read(path, RingError)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise RingError(f"{path}: {len(tops)} top cells, the check needs exactly one")

@@ -15,7 +15,8 @@ The flow needs these tools on PATH, with sky130A under `$PDK_ROOT`:
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, parasitic extraction and every specification row over corners and mismatch |
 | ngspice 45 | schematic runs through `signoff sim` |
-| Magic 8.3, netgen, KLayout | called by `signoff` for DRC, extraction and LVS |
+| Magic 8.3, netgen, KLayout | called by `signoff` for DRC, extraction and LVS, Magic also by `broadstep lef` and KLayout's Python module by the guard-ring check |
+| OpenVAF | compiles the Verilog-A model for ngspice |
 | Python 3.11 or newer | the `broadstep` package, installed into `.venv` by the Makefile with numpy, scipy, jinja2 and gdstk from PyPI |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`), and such a design is not released.
@@ -47,6 +48,7 @@ The supply and temperature range is the span of the kit's own corners for its 1.
 | bench check | `make bench-check DESIGN=NAME` | `build/NAME/bench-check/report.md` |
 | schematic and testbenches | `broadstep netlist specs/NAME.toml` | `build/NAME/CELL.spice`, `build/NAME/benches/` |
 | layout | `broadstep layout specs/NAME.toml` | `build/NAME/gds/CELL.gds` |
+| LEF abstract | `make lef DESIGN=NAME` (`broadstep lef specs/NAME.toml`), `make lef-view DESIGN=NAME` (copies it for committing) | `build/NAME/lef/CELL.lef`, `views/NAME/CELL.lef` |
 | sign-off | `signoff run signoff/NAME.toml` | `build/signoff/NAME/report.json` |
 | wire resistance study | `make parasitics DESIGN=NAME CORNER=tt` | `build/NAME/parasitics/CORNER/table.md` |
 | table benchmark | `make tables-benchmark CORNER=tt SAMPLES=20` | printed |
@@ -55,6 +57,7 @@ The supply and temperature range is the span of the kit's own corners for its 1.
 | guard-ring check | `make ring-check DESIGN=NAME` (`broadstep check-ring build/NAME/gds/CELL.gds`) | printed |
 | guard-ring draw | `make ring-draw DESIGN=NAME SEED=N COUNT=M` | `build/NAME/ring-draw/seed_N.md` |
 | gain step spread | `make mc DESIGN=NAME SAMPLES=300`, with `SCHEMATIC=1` for the schematic | `build/NAME/mc/report.md` |
+| Verilog-A model and its check | `make veriloga DESIGN=NAME`, `make veriloga-view DESIGN=NAME` (writes `views/NAME/CELL.va`), `make va-check DESIGN=NAME` (checks the built and the committed model), each with `RUN=FOLDER` to read another run than `build/signoff/NAME` | `build/NAME/veriloga/CELL.va`, `CELL.osdi` and `check.md` |
 
 The device tables hold gm/ID, intrinsic gain, current density, fT and the terminal capacitances of nfet_01v8 and pfet_01v8 at the drawn finger width, over L, VGS, VDS and VSB, at every corner of the specification. `broadstep.lookup` interpolates them, inverts gm/ID and gives switch resistances and trip points. The table check runs a separate ngspice deck at the unit's bias at every corner and fails when the tables are off. The design note "Device tables" in `doc/` gives the grid, the conventions and the figures.
 
@@ -63,6 +66,8 @@ The sizing of each design is committed in `designs/NAME/sizing.json` as whole fi
 While sizing, `signoff sim signoff/NAME.toml ac --schematic` runs the ac testbench on the schematic at every corner and on the mismatch samples in a few seconds.
 
 Four testbenches serve the rows, and `signoff run` runs each on the RC netlist at every corner. The ac testbench gives gain, steps, flatness, supply current, input capacitance and the DC level of `in` at every code, and it alone runs on the mismatch samples. The noise testbench gives the input-referred noise at every code, and the iso testbench the reverse isolation at every code. The tone testbench runs a two-tone transient at the top code at two input levels, and its post script (`broadstep tone-figures`) fits the records and prints IIP3 and the slopes. The bench check runs the same decks on stand-ins with known answers (a cubic, a resistor, eight transconductors behind 1 kOhm and a divider). The design note "Testbenches" in `doc/` gives the method, the time step study and the CPU time of each testbench.
+
+The build runs `broadstep lef` right after the layout, and Magic writes the LEF abstract with every port as a pin on the metal of its label, obstructions over the rest from li1 to met4 and the GDS bounding box as the size. The copy in `views/NAME/` is generated and committed, and sign-off fails when it differs from the one just built, so after a layout change we run `make lef-view DESIGN=NAME` and commit the result.
 
 The guard-ring check reads the layout with KLayout and fails unless the p+ tap (tap under psdm) forms one closed ring that holds every diffusion, poly and resistor shape of the cell, has a licon and a contact up to met1 within 2 um of every point along it, and reaches the `vss` label through its metal. Extraction cannot see a missing ring, so `make test` runs the check on every design after sign-off. The ring draw cuts, narrows or shifts random pieces of the ring's tap in copies of the layout and prints how many the check catches. It is a score, not a gate, and CI does not run it. The check does not judge the ring's width, which is DRC's part, so narrowed rings survive it.
 
@@ -79,6 +84,26 @@ signoff can't extract a layout whose ports are shorted, so the two spec entries 
 
 The wire resistance study (`broadstep parasitics specs/NAME.toml --corner tt`, which the make target calls after `signoff extract`) reads the RC netlist that `signoff extract signoff/NAME.toml` writes to `build/extracted/CELL.spice` (or the one given with `--netlist`). It runs the ac and noise testbenches at one corner on the schematic, on the RC netlist, on a copy with every wire resistor shorted and on one copy per net with that net's wires shorted. Each testbench is a separate ngspice run in its own folder, and the figures of the two are read together, so a figure that both print, or that neither prints, fails the study. The table gives the code 3 noise, gain and supply current of each netlist, and the share of the RC netlist's loss that each net accounts for. A run of the extracted netlist takes one to a few minutes of one core, so `--jobs` (the number of cores by default) sets how many run at once, and `--nets in,vdd` limits the study to a few nets.
 
+The Verilog-A model in `views/NAME/CELL.va` stands in for the amplifier in system simulations. `broadstep veriloga specs/NAME.toml` writes it from the figures of the sign-off run in `build/signoff/NAME` (`--run` names another) and compiles it with OpenVAF into `build/NAME/veriloga/CELL.osdi`. The model has the cell's ports and reads the code as the number of b1 to b3 above vdd/2. Its string parameter `corner` selects tt (the default), ss_hot or ff_cold, and any other value stops the simulation. At every code and corner it holds:
+
+- a transconductance and an output resistance, fitted to the gain at 470 and 698 MHz so that the specification's load forms the pole and the ac testbench on the model gives the transistor gains (another load moves the pole)
+- the input-referred noise density at 470 MHz in V^2/Hz, and a power of frequency through the noise figure at 698 MHz
+- the input capacitance behind a series resistance, fitted to Cin at both band edges, and the DC level of `in`, which `out` shares
+- the supply current from `vdd` to `vss`
+
+A cubic term puts the IIP3 of the tone testbench at the run's iip3 of code 3. Its source amplitude A follows A^2 = 2 x 50 Ohm x 10^((IIP3 - 30)/10), as in the tone plan, and the other codes take the same input-referred term. `in` is held at its level through the feedback resistor over one plus the gain, in place of the self-bias. The model has no path from `out` back to `in`, so the iso testbench has nothing to measure on it, and the real part of its input admittance is an estimate that no testbench reads.
+
+The Verilog-A check (`broadstep va-check specs/NAME.toml`) runs the ac, noise and tone testbenches, as rendered, on the compiled model at tt and compares them with the transistor figures of the same run. Gain must agree within 0.3 dB at every code at both band edges, noise within 10 % at codes 0 and 3, IIP3 within 1 dB and the supply current within 5 %. `make test` writes the model from the sign-off run of each design and runs the check on it and on the committed copy, so a stale committed model fails. Two extractions of one layout differ in the last digits of their figures, and some fitted values of the model move by up to 10 % with them, so the committed copy can't equal the rebuilt one byte for byte. On the sign-off run that the committed model was made from (`signoff run signoff/tvws-rf-amp.toml -j 4 --out build/signoff/full-trial`, on the design of commit 1c78dc2), at tt, each cell gives the transistors and then the model:
+
+| code | gain at 470 MHz (dB) | gain at 698 MHz (dB) | noise at 470 MHz (nV/rtHz) | noise at 698 MHz (nV/rtHz) | supply current (mA) |
+|---|---|---|---|---|---|
+| 0 | -1.29113, -1.29112 | -2.01569, -2.01568 | 10.1158, 10.1170 | 9.41172, 9.41281 | 3.23634, 3.23634 |
+| 1 | 4.73238, 4.73237 | 3.97951, 3.97950 | 4.97222, 4.97297 (not judged) | 4.67002, 4.67072 (not judged) | 3.23425, 3.23425 |
+| 2 | 10.8247, 10.8247 | 10.0435, 10.0435 | 2.36947, 2.36999 (not judged) | 2.26240, 2.26288 (not judged) | 3.23250, 3.23250 |
+| 3 | 17.0309, 17.0309 | 16.2145, 16.2145 | 1.06419, 1.06457 | 1.03924, 1.03960 | 3.23130, 3.23130 |
+
+IIP3 at code 3 reads 4.73 dBm for the transistors and 4.38 dBm for the model, 0.35 dB apart. A copy of the rendered tone testbench at a 10 ps step, run once and not kept, gave the model 4.71 dBm, so the difference is the error of the 150 ps step on the model, not of the fit. The noise of the model lies 0.01 to 0.04 % high, because the noise figures are referred to the source through the 10 nF block and the model takes them as the noise at `in`. The check took 2.1 s of wall time and 3.7 s of CPU while a CI run shared the machine (a load average of about 2 on 8 cores). Its three ngspice runs took 0.1 s of that, and the rest is Python starting up and importing the package.
+
 ## Folders
 
 | folder | contents |
@@ -87,6 +112,7 @@ The wire resistance study (`broadstep parasitics specs/NAME.toml --corner tt`, w
 | `broadstep/templates/` | Jinja2 templates of the schematic and the testbenches |
 | `specs/` | one specification file per design |
 | `designs/NAME/` | committed sizing of each design, with a note on how it was derived |
+| `views/NAME/` | committed views of each design, such as the Verilog-A model |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project wrote, `tests/fixtures/` files from elsewhere |
 | `doc/` | design notes and the design review table |
