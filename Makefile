@@ -172,6 +172,39 @@ va-check: va-check-$(DESIGN)
 
 veriloga-view: veriloga-view-$(DESIGN)
 
+# SYMBOL
+# symbol-NAME writes the xschem symbol and fails when the committed copy in views/NAME differs from it.
+.PHONY: symbol symbol-view $(addprefix symbol-,$(DESIGNS)) $(addprefix symbol-view-,$(DESIGNS))
+
+$(addprefix symbol-,$(DESIGNS)): symbol-%: $(VENV)/installed
+	$(BIN)/broadstep symbol specs/$*.toml
+	@for file in build/$*/symbol/*.sym; do \
+		cmp -s views/$*/$${file##*/} $$file || { \
+			echo "views/$*/$${file##*/} is not what broadstep symbol writes, see $$file (make symbol-view-$*)" >&2; \
+			exit 1; }; \
+	done
+
+$(addprefix symbol-view-,$(DESIGNS)): symbol-view-%: $(VENV)/installed
+	$(BIN)/broadstep symbol specs/$*.toml
+	mkdir -p views/$*
+	cp build/$*/symbol/*.sym views/$*/
+
+symbol: symbol-$(DESIGN)
+
+symbol-view: symbol-view-$(DESIGN)
+
+# DATASHEET
+# Run after make (a sign-off run of the design). The sweep extracts the layout of the last build afresh, and RUN=FOLDER
+# names another sign-off run than build/signoff/NAME.
+.PHONY: sweep datasheet
+
+sweep: $(VENV)/installed
+	signoff extract signoff/$(DESIGN).toml
+	$(BIN)/broadstep sweep specs/$(DESIGN).toml
+
+datasheet: sweep
+	$(BIN)/broadstep datasheet specs/$(DESIGN).toml $(if $(RUN),--run $(RUN))
+
 # TESTS
 unit: tables
 	$(BIN)/pytest -q
@@ -185,6 +218,7 @@ test: unit
 		$(MAKE) --no-print-directory veriloga-$$design || status=1; \
 		$(MAKE) --no-print-directory va-check-$$design || status=1; \
 		$(MAKE) --no-print-directory ring-check-$$design || status=1; \
+		$(MAKE) --no-print-directory symbol-$$design || status=1; \
 	done; exit $$status
 
 clean:

@@ -245,6 +245,68 @@ def veriloga_parsers(commands):
 COMMANDS.update({"veriloga": command_veriloga, "va-check": command_va_check})
 
 
+# SYMBOL
+def command_symbol(arguments):
+    from .views import symbol
+
+    specification = spec.load(arguments.spec)
+    print(f"wrote {symbol.write(specification, Path('build', specification.name, 'symbol'))}")
+
+
+def symbol_parser(commands):
+    drawn = commands.add_parser("symbol", help="xschem symbol of the cell, with its ports in the subcircuit's order")
+    drawn.add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
+
+
+COMMANDS["symbol"] = command_symbol
+
+
+# DATASHEET
+def command_sweep(arguments):
+    from .views import sweep
+
+    specification = spec.load(arguments.spec)
+    cell = arguments.netlist or Path("build", "extracted", f"{specification.cell}.spice")
+    folder = Path("build", specification.name, "sweep")
+    found = sweep.run(specification, cell, folder, arguments.corner or sweep.CORNERS, arguments.jobs)
+    print(f"{len(found['cpu_s'])} ngspice runs on {cell}, {found['jobs']} at a time, took {found['wall_s']:.1f} s "
+          f"of wall time and {sum(found['cpu_s'].values()):.1f} s of CPU")
+    for corner in found["corners"]:
+        print(f"wrote {folder / f'{corner}.csv'}")
+
+
+def command_datasheet(arguments):
+    from .views import datasheet
+
+    specification, sized = _design(arguments)
+    build = Path("build", specification.name)
+    try:
+        paths = datasheet.write(specification, sized, arguments.spec, _run(arguments, specification),
+                                arguments.sweep or build / "sweep", build / "gds" / f"{specification.cell}.gds",
+                                arguments.out or Path("views", specification.name), datasheet.commit())
+    except datasheet.DatasheetError as error:
+        print(f"broadstep: {error}", file=sys.stderr)
+        return 1
+    for path in paths:
+        print(f"wrote {path}")
+
+
+def datasheet_parsers(commands):
+    swept = commands.add_parser("sweep", help="gain, Cin and noise of the RC netlist over frequency at three corners")
+    swept.add_argument("spec", help="specification file, such as specs/NAME.toml")
+    swept.add_argument("--netlist", type=Path, help="RC netlist, build/extracted/CELL.spice by default")
+    swept.add_argument("--corner", action="append", help="this corner only, may be given again")
+    swept.add_argument("--jobs", type=int, help="parallel ngspice runs, one a run up to the number of cores by default")
+    sheet = commands.add_parser("datasheet", help="views/NAME/datasheet.md and its plots from a sign-off run and the sweep")
+    sheet.add_argument("spec", help="specification file, such as specs/NAME.toml")
+    sheet.add_argument("--run", type=Path, help="sign-off run folder, build/signoff/NAME by default")
+    sheet.add_argument("--sweep", type=Path, help="sweep folder, build/NAME/sweep by default")
+    sheet.add_argument("--out", type=Path, help="folder for the datasheet, views/NAME by default")
+
+
+COMMANDS.update({"sweep": command_sweep, "datasheet": command_datasheet})
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="broadstep")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -305,6 +367,8 @@ def main(argv=None):
     abstract = commands.add_parser("lef", help="LEF abstract of the built layout, written by Magic")
     abstract.add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
     veriloga_parsers(commands)
+    symbol_parser(commands)
+    datasheet_parsers(commands)
     arguments = parser.parse_args(argv)
     try:
         status = COMMANDS[arguments.command](arguments)

@@ -393,16 +393,12 @@ def report(spec, evaluation, layout, narrowed, shorter, device):
 
     # SIZING
     lines += ["## Sizing", "", "| part | drawn |", "|---|---|"]
-    labels = {"unit_n": "unit nfet", "unit_p": "unit pfet", "switch_in_n": "switch to in, nfet",
-              "switch_in_p": "switch to in, pfet", "switch_vb_n": "switch to vb, nfet",
-              "switch_vb_p": "switch to vb, pfet", "replica_n": "replica nfet", "replica_p": "replica pfet",
-              "control_n": "control inverter nfet", "control_p": "control inverter pfet"}
-    for name, label in labels.items():
+    for name, label in sizing.LABELS.items():
         mos = sized.devices[name]
         lines.append(f"| {label} | {int(mos.fingers)} x {mos.width:g} um, L = {mos.length:g} um |")
     decap = sized.decap
     lines.append(f"| vb decoupling | {int(decap.fingers)} x {decap.width:g} um, L = {decap.length:g} um |")
-    for name, label in (("feedback", "Rf"), ("load_up", "Rup"), ("load_down", "Rdn")):
+    for name, label in sizing.RESISTOR_LABELS.items():
         resistor = sized.resistors[name]
         lines.append(f"| {label} | {resistor.sections} x res_{resistor.kind} {resistor.width:g} um by "
                      f"{resistor.length:g} um |")

@@ -163,6 +163,17 @@ def combined_models():
     return Path(root, "sky130A", "libs.tech", "combined")
 
 
+def layer_properties():
+    """KLayout's layer colours and names of sky130A, for pictures of a layout."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set, so the sky130A layer properties can't be found")
+    path = Path(root, "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+    if not path.is_file():
+        raise KitError(f"{path} is missing, so PDK_ROOT does not hold KLayout's sky130A layer properties")
+    return path
+
+
 def corner_models(process, res, cap, temp, params):
     """ngspice lines that load the sky130A models at one corner, with mismatch off."""
     if process not in PROCESSES:

@@ -7,6 +7,11 @@ from . import pdk
 DEVICES = ("unit_n", "unit_p", "switch_in_n", "switch_in_p", "switch_vb_n", "switch_vb_p",
            "replica_n", "replica_p", "control_n", "control_p")
 RESISTORS = ("feedback", "load_up", "load_down")
+LABELS = {"unit_n": "unit nfet", "unit_p": "unit pfet", "switch_in_n": "switch to in, nfet",
+          "switch_in_p": "switch to in, pfet", "switch_vb_n": "switch to vb, nfet", "switch_vb_p": "switch to vb, pfet",
+          "replica_n": "replica nfet", "replica_p": "replica pfet", "control_n": "control inverter nfet",
+          "control_p": "control inverter pfet"}
+RESISTOR_LABELS = {"feedback": "Rf", "load_up": "Rup", "load_down": "Rdn"}
 SOURCE_DRAIN_UM = 0.33  # contacted diffusion between two gates, as the layout draws it
 
 

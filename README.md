@@ -15,9 +15,9 @@ The flow needs these tools on PATH, with sky130A under `$PDK_ROOT`:
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, parasitic extraction and every specification row over corners and mismatch |
 | ngspice 45 | schematic runs through `signoff sim` |
-| Magic 8.3, netgen, KLayout | called by `signoff` for DRC, extraction and LVS, Magic also by `broadstep lef` and KLayout's Python module by the guard-ring check |
+| Magic 8.3, netgen, KLayout | called by `signoff` for DRC, extraction and LVS, Magic also by `broadstep lef` and KLayout's Python module by the guard-ring check and the datasheet |
 | OpenVAF | compiles the Verilog-A model for ngspice |
-| Python 3.11 or newer | the `broadstep` package, installed into `.venv` by the Makefile with numpy, scipy, jinja2 and gdstk from PyPI |
+| Python 3.11 or newer | the `broadstep` package, installed into `.venv` by the Makefile with numpy, scipy, jinja2, gdstk and matplotlib from PyPI |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`), and such a design is not released.
 
@@ -56,8 +56,10 @@ The supply and temperature range is the span of the kit's own corners for its 1.
 | testbench CPU time | `make bench-cost DESIGN=NAME CORNER=tt` | `build/NAME/bench-cost/CORNER/table.md` |
 | guard-ring check | `make ring-check DESIGN=NAME` (`broadstep check-ring build/NAME/gds/CELL.gds`) | printed |
 | guard-ring draw | `make ring-draw DESIGN=NAME SEED=N COUNT=M` | `build/NAME/ring-draw/seed_N.md` |
+| xschem symbol | `make symbol DESIGN=NAME` (fails when `views/NAME/CELL.sym` differs), `make symbol-view DESIGN=NAME` (writes it) | `build/NAME/symbol/CELL.sym` |
 | gain step spread | `make mc DESIGN=NAME SAMPLES=300`, with `SCHEMATIC=1` for the schematic | `build/NAME/mc/report.md` |
 | Verilog-A model and its check | `make veriloga DESIGN=NAME`, `make veriloga-view DESIGN=NAME` (writes `views/NAME/CELL.va`), `make va-check DESIGN=NAME` (checks the built and the committed model), each with `RUN=FOLDER` to read another run than `build/signoff/NAME` | `build/NAME/veriloga/CELL.va`, `CELL.osdi` and `check.md` |
+| sweep and datasheet | `make datasheet DESIGN=NAME` after `make` (`signoff extract`, `broadstep sweep specs/NAME.toml`, `broadstep datasheet specs/NAME.toml`), with `RUN=FOLDER` to read another run than `build/signoff/NAME` | `build/NAME/sweep/CORNER.csv`, `views/NAME/datasheet.md` and its plots |
 
 The device tables hold gm/ID, intrinsic gain, current density, fT and the terminal capacitances of nfet_01v8 and pfet_01v8 at the drawn finger width, over L, VGS, VDS and VSB, at every corner of the specification. `broadstep.lookup` interpolates them, inverts gm/ID and gives switch resistances and trip points. The table check runs a separate ngspice deck at the unit's bias at every corner and fails when the tables are off. The design note "Device tables" in `doc/` gives the grid, the conventions and the figures.
 
@@ -82,6 +84,8 @@ The guard-ring check reads the layout with KLayout and fails unless the p+ tap (
 
 signoff can't extract a layout whose ports are shorted, so the two spec entries of the output short get no value and stay on the pending list. `tests/test_faults.py` runs the same short on the schematic in their place.
 
+The xschem symbol in `views/NAME/CELL.sym` has the ports in the subcircuit's order (in and the code bits on the left, out on the right, vdd above and vss below) and instantiates the cell by name. Its `spice_sym_def` includes the schematic netlist `build/NAME/CELL.spice` unless the Tcl variable `CELL_netlist` names another, such as the RC netlist (`xschem --tcl "set ::CELL_netlist build/extracted/CELL.spice"`), which holds a subcircuit of the same name and ports.
+
 The wire resistance study (`broadstep parasitics specs/NAME.toml --corner tt`, which the make target calls after `signoff extract`) reads the RC netlist that `signoff extract signoff/NAME.toml` writes to `build/extracted/CELL.spice` (or the one given with `--netlist`). It runs the ac and noise testbenches at one corner on the schematic, on the RC netlist, on a copy with every wire resistor shorted and on one copy per net with that net's wires shorted. Each testbench is a separate ngspice run in its own folder, and the figures of the two are read together, so a figure that both print, or that neither prints, fails the study. The table gives the code 3 noise, gain and supply current of each netlist, and the share of the RC netlist's loss that each net accounts for. A run of the extracted netlist takes one to a few minutes of one core, so `--jobs` (the number of cores by default) sets how many run at once, and `--nets in,vdd` limits the study to a few nets.
 
 The Verilog-A model in `views/NAME/CELL.va` stands in for the amplifier in system simulations. `broadstep veriloga specs/NAME.toml` writes it from the figures of the sign-off run in `build/signoff/NAME` (`--run` names another) and compiles it with OpenVAF into `build/NAME/veriloga/CELL.osdi`. The model has the cell's ports and reads the code as the number of b1 to b3 above vdd/2. Its string parameter `corner` selects tt (the default), ss_hot or ff_cold, and any other value stops the simulation. At every code and corner it holds:
@@ -103,6 +107,12 @@ The Verilog-A check (`broadstep va-check specs/NAME.toml`) runs the ac, noise an
 | 3 | 17.0309, 17.0309 | 16.2145, 16.2145 | 1.06419, 1.06457 | 1.03924, 1.03960 | 3.23130, 3.23130 |
 
 IIP3 at code 3 reads 4.73 dBm for the transistors and 4.38 dBm for the model, 0.35 dB apart. A copy of the rendered tone testbench at a 10 ps step, run once and not kept, gave the model 4.71 dBm, so the difference is the error of the 150 ps step on the model, not of the fit. The noise of the model lies 0.01 to 0.04 % high, because the noise figures are referred to the source through the 10 nF block and the model takes them as the noise at `in`. The check took 2.1 s of wall time and 3.7 s of CPU while a CI run shared the machine (a load average of about 2 on 8 cores). Its three ngspice runs took 0.1 s of that, and the rest is Python starting up and importing the package.
+
+The datasheet in `views/NAME/datasheet.md` is generated and committed like the other views, and `make datasheet DESIGN=NAME` writes it after a sign-off run. The target extracts the layout of the last build with `signoff extract`, runs the sweep and then `broadstep datasheet specs/NAME.toml`. The datasheet is made from the specification, the committed sizing, the sign-off run (`report.json`, `spec/values.csv` and the run logs of the ac, noise and iso testbenches) and the sweep. It gives the ports, every row of the spec check with its limit, worst figure, corner and margin, the figures of every code at every corner, the spread of the steps over the mismatch samples, the area and supply current, the swept figures, and the rows that have no value. It names the commit and the run it was made from. `broadstep datasheet` stops with one line when the run lacks a row, a section or a log, when a line of `values.csv` can't be read, or when the report and the values disagree on a worst figure, a limit or a verdict. The plots are SVG files from matplotlib with a fixed hash salt and no date, and the layout is a PNG drawn by KLayout's LayoutView with the kit's layer colours, so two writes from the same inputs give the same bytes.
+
+The sweep (`broadstep sweep specs/NAME.toml`, `--netlist` for another RC netlist) has testbenches of its own that drive `in` as the ac testbench does. At tt, ss_hot and ff_cold it gives the gain of every code from 300 MHz to 1 GHz and Cin of every code over the band from one ac analysis, and the input-referred noise of codes 0 and 3 over the band, on a 2 MHz grid that holds both band edges. Each corner has an ac run and a noise run in folders of their own under `build/NAME/sweep/CORNER/`, one thread each, and the six run at once. The figures go to `build/NAME/sweep/CORNER.csv`, and `sweep.json` names the netlist with its sha256 and gives the CPU time of each run. The sweep leaves out sf and fs, the noise of codes 1 and 2, the isolation and the IIP3, which only the sign-off run gives.
+
+The committed datasheet of tvws-rf-amp was made from the clean-clone CI run of commit 38231ad (`make datasheet RUN=/tmp/ci12/build/signoff/tvws-rf-amp`, signoff 1.6c), with the sweep on a new extraction of the same layout. At the band edges the swept gain lies within 0.0038 dB of that run's ac testbench, because two extractions of one layout differ in the last digits (an earlier extraction came within 0.00004 dB). With no other job on the 8 cores, `make datasheet` took 60 s of wall time and 222 s of CPU. Of that, the six runs of the sweep took 44 s of wall time and 203 s of CPU, `signoff extract` about 13 s and `broadstep datasheet` 2.7 s of wall time. `tests/test_datasheet.py` runs the generator on a cut of the same run and of the earlier sweep (`tests/cases/datasheet/`) and runs the sweep on the schematic against the ac and noise testbenches at tt.
 
 ## Folders
 
