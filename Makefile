@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 DESIGN ?= tvws-rf-amp
-DESIGNS := tvws-rf-amp
+DESIGNS := tvws-rf-amp mixer-first-buffer
 CORNER ?= tt
 SAMPLES ?= 20
 

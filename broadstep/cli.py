@@ -7,6 +7,7 @@ from . import cost, lookup, model, netlist, optimise, parasitics, pdk, sizing, s
 from .checks import montecarlo, ring, ringdraw
 
 ROOT = Path.cwd()
+SPEC_HELP = "specification file, specs/NAME.toml"
 
 
 def _design(arguments):
@@ -234,7 +235,7 @@ def veriloga_parsers(commands):
     for name, about in (("veriloga", "Verilog-A model of the figures of a sign-off run, compiled with OpenVAF"),
                         ("va-check", "the compiled Verilog-A model against the transistor figures of its run at tt")):
         parsed = commands.add_parser(name, help=about)
-        parsed.add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
+        parsed.add_argument("spec", help=SPEC_HELP)
         parsed.add_argument("--run", type=Path, help="sign-off run folder, build/signoff/NAME by default")
         if name == "va-check":
             parsed.add_argument("--jobs", type=int, help="parallel ngspice runs, three by default")
@@ -255,7 +256,7 @@ def command_symbol(arguments):
 
 def symbol_parser(commands):
     drawn = commands.add_parser("symbol", help="xschem symbol of the cell, with its ports in the subcircuit's order")
-    drawn.add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
+    drawn.add_argument("spec", help=SPEC_HELP)
 
 
 COMMANDS["symbol"] = command_symbol
@@ -311,9 +312,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="broadstep")
     commands = parser.add_subparsers(dest="command", required=True)
     for name in ("check", "netlist", "layout"):
-        commands.add_parser(name).add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
+        commands.add_parser(name).add_argument("spec", help=SPEC_HELP)
     study = commands.add_parser("parasitics", help="noise, gain and current lost to the wire resistance of each net")
-    study.add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
+    study.add_argument("spec", help=SPEC_HELP)
     study.add_argument("--corner", default="tt")
     study.add_argument("--netlist", type=Path, help="RC netlist, build/extracted/CELL.spice by default")
     study.add_argument("--nets", help="comma-separated nets, every net with wire resistors by default")
@@ -323,38 +324,38 @@ def main(argv=None):
     table.add_argument("--corner", action="append", help="build this corner only, may be given again")
     table.add_argument("--jobs", type=int, help="parallel ngspice runs, one a corner by default")
     checked = commands.add_parser("table-check", help="tables against a separate ngspice run at the unit's bias")
-    checked.add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
+    checked.add_argument("spec", help=SPEC_HELP)
     checked.add_argument("--jobs", type=int, help="parallel ngspice runs, one a corner by default")
     timed = commands.add_parser("tables-benchmark", help="CPU time of one model load a corner against one a point")
-    timed.add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
+    timed.add_argument("spec", help=SPEC_HELP)
     timed.add_argument("--corner", default="tt")
     timed.add_argument("--samples", type=int, default=20, help="bias points run one by one")
     sized = commands.add_parser("size", help="size the block against every row at every corner")
-    sized.add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
+    sized.add_argument("spec", help=SPEC_HELP)
     sized.add_argument("--out", type=Path, help="folder for sizing.json and sizing.md, designs/NAME by default")
     checked = commands.add_parser("model-check", help="design equations against ngspice at tt and ss_hot")
-    checked.add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
+    checked.add_argument("spec", help=SPEC_HELP)
     checked.add_argument("--jobs", type=int, help="parallel ngspice runs, one a corner by default")
     benched = commands.add_parser("bench-check", help="the testbenches on stand-ins of known answer at tt")
-    benched.add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
+    benched.add_argument("spec", help=SPEC_HELP)
     benched.add_argument("--jobs", type=int, help="parallel ngspice runs, two by default")
     figured = commands.add_parser("tone-figures", help="IIP3 and slopes from the records of a tone testbench run")
-    figured.add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
+    figured.add_argument("spec", help=SPEC_HELP)
     figured.add_argument("--folder", type=Path, help="run folder, $SIGNOFF_DIR by default")
     spread = commands.add_parser("mc-report", help="spread of the gain steps over the mismatch samples of a sim")
-    spread.add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
+    spread.add_argument("spec", help=SPEC_HELP)
     spread.add_argument("--values", type=Path, required=True, help="spec/values.csv of a signoff sim run")
     spread.add_argument("--config", type=Path, help="signoff configuration, signoff/NAME.toml by default")
     spread.add_argument("--sim", help="the signoff sim command that wrote the values, for the report")
     studied = commands.add_parser("tone-study", help="IIP3 of the tone testbench at fine and candidate time steps")
-    studied.add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
+    studied.add_argument("spec", help=SPEC_HELP)
     studied.add_argument("--set", choices=("reference", "candidates"), required=True)
     studied.add_argument("--corner", action="append", help="this corner only, may be given again")
     studied.add_argument("--netlist", type=Path, help="RC netlist, build/extracted/CELL.spice by default")
     studied.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
     studied.add_argument("--analyse", action="store_true", help="analyse the records of finished runs again")
     costed = commands.add_parser("bench-cost", help="CPU time of one run of every testbench on the RC netlist")
-    costed.add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
+    costed.add_argument("spec", help=SPEC_HELP)
     costed.add_argument("--corner", default="tt")
     costed.add_argument("--netlist", type=Path, help="RC netlist, build/extracted/CELL.spice by default")
     costed.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs, one by default so none shares a core")
@@ -365,7 +366,7 @@ def main(argv=None):
     drawn.add_argument("--seed", type=int, required=True)
     drawn.add_argument("--count", type=int, required=True, help="number of mutants")
     abstract = commands.add_parser("lef", help="LEF abstract of the built layout, written by Magic")
-    abstract.add_argument("spec", help="specification file, such as specs/tvws-rf-amp.toml")
+    abstract.add_argument("spec", help=SPEC_HELP)
     veriloga_parsers(commands)
     symbol_parser(commands)
     datasheet_parsers(commands)

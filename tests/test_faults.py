@@ -118,8 +118,9 @@ def test_guard_ring_removed_leaves_no_p_tap(tmp_path, clean):
 STRAP_OHMS = 0.1
 
 
-def test_output_short_fails_its_gain_and_current_rows_on_the_schematic(tmp_path):
-    read = spec.load(SPEC)
+@pytest.mark.parametrize("path", sorted((ROOT / "specs").glob("*.toml")), ids=lambda path: path.stem)
+def test_output_short_fails_its_gain_and_current_rows_on_the_schematic(tmp_path, path):
+    read = spec.load(path)
     sized = sizing.load(ROOT / "designs" / read.name / "sizing.json")
     text = netlist.schematic(read, sized)
     top = f".ends {read.cell}\n"

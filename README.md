@@ -7,6 +7,15 @@ make test     # device tables, unit tests, then the table check, model check, be
 
 broad-step sizes, draws and signs off a four-step RF variable-gain amplifier on SKY130 from one specification file. The amplifier is a complementary transconductor (nfet_01v8 and pfet_01v8), self-biased through a poly feedback resistor, split into eight gate-steered unit slices. Code k connects 2^k units to the input, so each gain step is close to 6 dB.
 
+Two designs come out of the same code with no hand edits. They differ only in their specification files:
+
+| design | load | maximum gain | sizing note |
+|---|---|---|---|
+| tvws-rf-amp | 0.5 pF | at least 12 dB | `designs/tvws-rf-amp/README.md` |
+| mixer-first-buffer | 1 pF | at least 6 dB | `designs/mixer-first-buffer/README.md` |
+
+`make DESIGN=NAME` builds and signs off one design, and `make test` does every design in `DESIGNS`.
+
 ## Tools
 
 The flow needs these tools on PATH, with sky130A under `$PDK_ROOT`:
