@@ -121,7 +121,7 @@ The datasheet in `views/NAME/datasheet.md` is generated and committed like the o
 
 The sweep (`broadstep sweep specs/NAME.toml`, `--netlist` for another RC netlist) has testbenches of its own that drive `in` as the ac testbench does. At tt, ss_hot and ff_cold it gives the gain of every code from 300 MHz to 1 GHz and Cin of every code over the band from one ac analysis, and the input-referred noise of codes 0 and 3 over the band, on a 2 MHz grid that holds both band edges. Each corner has an ac run and a noise run in folders of their own under `build/NAME/sweep/CORNER/`, one thread each, and the six run at once. The figures go to `build/NAME/sweep/CORNER.csv`, and `sweep.json` names the netlist with its sha256 and gives the CPU time of each run. The sweep leaves out sf and fs, the noise of codes 1 and 2, the isolation and the IIP3, which only the sign-off run gives.
 
-The committed datasheet of tvws-rf-amp was made from the clean-clone CI run of commit 38231ad (`make datasheet RUN=/tmp/ci12/build/signoff/tvws-rf-amp`, signoff 1.6c), with the sweep on a new extraction of the same layout. At the band edges the swept gain lies within 0.0038 dB of that run's ac testbench, because two extractions of one layout differ in the last digits (an earlier extraction came within 0.00004 dB). With no other job on the 8 cores, `make datasheet` took 60 s of wall time and 222 s of CPU. Of that, the six runs of the sweep took 44 s of wall time and 203 s of CPU, `signoff extract` about 13 s and `broadstep datasheet` 2.7 s of wall time. `tests/test_datasheet.py` runs the generator on a cut of the same run and of the earlier sweep (`tests/cases/datasheet/`) and runs the sweep on the schematic against the ac and noise testbenches at tt.
+The committed datasheet of tvws-rf-amp was made from the clean-clone CI run of commit 38231ad, copied into `build/signoff/ci-38231ad/tvws-rf-amp` (`make datasheet RUN=build/signoff/ci-38231ad/tvws-rf-amp`, signoff 1.6c), with the sweep on a new extraction of the same layout. At the band edges the swept gain lies within 0.00004 dB of that run's ac testbench. Another extraction came within 0.0038 dB, because two extractions of one layout differ in the last digits. The datasheet of mixer-first-buffer was made from that design's sign-off run on the work tree of commit bdcbed2. With no other job on the 8 cores, `make datasheet` took 60 s of wall time and 222 s of CPU. Of that, the six runs of the sweep took 44 s of wall time and 203 s of CPU, `signoff extract` about 13 s and `broadstep datasheet` 2.7 s of wall time. `tests/test_datasheet.py` runs the generator on a cut of the same run and of the earlier sweep (`tests/cases/datasheet/`) and runs the sweep on the schematic against the ac and noise testbenches at tt.
 
 ## Folders
 
