@@ -8,18 +8,21 @@ SAMPLES ?= 20
 
 .PHONY: all venv tables table-check tables-benchmark size resize model-check netlist layout build signoff parasitics mc \
 	tone-reference tone-candidates bench-cost \
-	test unit clean
-.PHONY: $(addprefix build-,$(DESIGNS)) $(addprefix signoff-,$(DESIGNS)) $(addprefix table-check-,$(DESIGNS)) \
+	test unit clean perturbed-tables size-perturbed
+.PHONY: $(addprefix build-,$(DESIGNS)) $(addprefix check-,$(DESIGNS)) $(addprefix size-perturbed-,$(DESIGNS)) $(addprefix signoff-,$(DESIGNS)) $(addprefix table-check-,$(DESIGNS)) \
 	$(addprefix size-,$(DESIGNS)) $(addprefix resize-,$(DESIGNS)) $(addprefix model-check-,$(DESIGNS)) \
 	bench-check $(addprefix bench-check-,$(DESIGNS)) ring-check ring-draw $(addprefix ring-check-,$(DESIGNS))
 
 all: signoff
 
 # ENVIRONMENT
-$(VENV)/installed: pyproject.toml
+# requirements.txt pins every package at one version, so a sizing does not move with the registry. The package
+# itself goes in without dependencies and without build isolation, which would fetch the newest setuptools.
+$(VENV)/installed: requirements.txt pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(BIN)/pip install --quiet --upgrade pip
-	$(BIN)/pip install --quiet -e '.[test]'
+	$(BIN)/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(BIN)/python -m pip install --quiet --disable-pip-version-check --no-deps --no-build-isolation -e .
+	$(BIN)/python -m pip check
 	touch $@
 
 venv: $(VENV)/installed
@@ -205,21 +208,43 @@ sweep: $(VENV)/installed
 datasheet: sweep
 	$(BIN)/broadstep datasheet specs/$(DESIGN).toml $(if $(RUN),--run $(RUN))
 
-# TESTS
-unit: tables
-	$(BIN)/pytest -q
+# PERTURBED TABLES
+# Another host's BLAS kernels move the last bits of the model. Device tables scaled by a seeded relative 1e-12
+# stand in for such a host here, and size-perturbed-NAME fails when the sizing moves with them.
+PERTURB_SEED := 20261221
+PERTURBED := build/tables-perturbed
 
-test: unit
-	@status=0; for design in $(DESIGNS); do \
-		$(MAKE) --no-print-directory table-check-$$design || status=1; \
-		$(MAKE) --no-print-directory model-check-$$design || status=1; \
-		$(MAKE) --no-print-directory bench-check-$$design || status=1; \
-		$(MAKE) --no-print-directory signoff-$$design || status=1; \
-		$(MAKE) --no-print-directory veriloga-$$design || status=1; \
-		$(MAKE) --no-print-directory va-check-$$design || status=1; \
-		$(MAKE) --no-print-directory ring-check-$$design || status=1; \
-		$(MAKE) --no-print-directory symbol-$$design || status=1; \
+$(PERTURBED)/built: build/tables/built tests/perturb_tables.py
+	$(BIN)/python tests/perturb_tables.py build/tables $(PERTURBED) --seed $(PERTURB_SEED) --relative 1e-12
+	touch $@
+
+perturbed-tables: $(PERTURBED)/built
+
+$(addprefix size-perturbed-,$(DESIGNS)): size-perturbed-%: $(PERTURBED)/built
+	$(BIN)/broadstep size specs/$*.toml --tables $(PERTURBED) --out build/$*/sizing-perturbed
+	@for file in sizing.json sizing.md; do \
+		cmp -s designs/$*/$$file build/$*/sizing-perturbed/$$file || { \
+			echo "build/$*/sizing-perturbed/$$file differs from designs/$*/$$file: the sizing moves with the last bits of the tables" >&2; \
+			exit 1; }; \
+	done
+
+size-perturbed: size-perturbed-$(DESIGN)
+
+# TESTS
+# The designs are checked side by side, each on its own steps in order, and a failed step does not stop the rest.
+JOBS ?= $(shell nproc)
+CHECKS := size-perturbed table-check model-check bench-check signoff veriloga va-check ring-check symbol
+
+unit: tables
+	$(BIN)/pytest -q -n $(JOBS) --dist loadfile
+
+$(addprefix check-,$(DESIGNS)): check-%: tables perturbed-tables
+	@status=0; for step in $(CHECKS); do \
+		$(MAKE) --no-print-directory $$step-$* || status=1; \
 	done; exit $$status
+
+test: unit perturbed-tables
+	$(MAKE) --no-print-directory -j $(words $(DESIGNS)) --output-sync=target $(addprefix check-,$(DESIGNS))
 
 clean:
 	rm -rf build

@@ -84,8 +84,8 @@ def command_tables_benchmark(arguments):
 
 def command_size(arguments):
     specification = spec.load(arguments.spec)
-    corners = optimise.load_corners(specification, tables.FOLDER)
-    evaluation = optimise.size(specification, corners, model.LAYOUT)
+    corners = optimise.load_corners(specification, arguments.tables)
+    evaluation = optimise.size(specification, corners, model.LAYOUT, arguments.jobs or os.cpu_count() or 1)
     folder = arguments.out or Path("designs", specification.name)
     for path in optimise.write(specification, evaluation, model.LAYOUT, corners, folder):
         print(f"wrote {path}")
@@ -333,6 +333,8 @@ def main(argv=None):
     sized = commands.add_parser("size", help="size the block against every row at every corner")
     sized.add_argument("spec", help=SPEC_HELP)
     sized.add_argument("--out", type=Path, help="folder for sizing.json and sizing.md, designs/NAME by default")
+    sized.add_argument("--tables", type=Path, default=tables.FOLDER, help="device tables, build/tables by default")
+    sized.add_argument("--jobs", type=int, help="processes that score candidates, the number of cores by default")
     checked = commands.add_parser("model-check", help="design equations against ngspice at tt and ss_hot")
     checked.add_argument("spec", help=SPEC_HELP)
     checked.add_argument("--jobs", type=int, help="parallel ngspice runs, one a corner by default")

@@ -1,4 +1,5 @@
 import bisect
+import itertools
 import json
 import math
 from dataclasses import dataclass, field
@@ -39,23 +40,33 @@ class TableError(Exception):
 class Grid:
     """Multilinear interpolation on a rectangular grid, for points already placed inside it.
 
-    A single point is looked up many thousands of times while sizing, so it is done here with a bisection on each
-    axis rather than through scipy, which costs about fifteen times more per call.
+    A single point is looked up many thousands of times while sizing, so it is done here in plain Python on a flat
+    copy of the values rather than through scipy or numpy slicing, which cost several times more per call. The
+    arithmetic is the same as halving a numpy block axis by axis, to the last bit.
     """
 
     def __init__(self, axes, values):
         self.axes, self.values = axes, values
+        self.flat = np.asarray(values, dtype=float).ravel().tolist()
+        strides, stride = [], 1
+        for axis in reversed(axes):
+            strides.insert(0, stride)
+            stride *= len(axis)
+        self.strides = strides
+        self.offsets = [sum(bit * step for bit, step in zip(bits, strides))
+                        for bits in itertools.product((0, 1), repeat=len(axes))]
 
     def at(self, point):
-        cell, shares = [], []
-        for axis, value in zip(self.axes, point):
+        base, shares = 0, []
+        for axis, value, stride in zip(self.axes, point, self.strides):
             index = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
             shares.append((value - axis[index]) / (axis[index + 1] - axis[index]))
-            cell.append(slice(index, index + 2))
-        block = self.values[tuple(cell)]
+            base += index * stride
+        block = [self.flat[base + offset] for offset in self.offsets]
         for share in shares:
-            block = block[0] * (1 - share) + block[1] * share
-        return float(block)
+            half = len(block) // 2
+            block = [low * (1 - share) + high * share for low, high in zip(block[:half], block[half:])]
+        return block[0]
 
     def __call__(self, points):
         return np.array([self.at(point) for point in points])

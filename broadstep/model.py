@@ -60,19 +60,27 @@ class Network:
     noise: list = field(default_factory=list)  # (a, b, A^2/Hz, group)
 
     def matrix(self, frequency):
-        omega = 2 * math.pi * frequency
-        matrix = np.zeros((self.size, self.size), dtype=complex)
-        for elements, scale in ((self.conductance, 1), (self.capacitance, 1j * omega)):
-            for a, b, value in elements:
-                admittance = scale * value
-                matrix[a, a] += admittance
-                if b is not None:
-                    matrix[b, b] += admittance
-                    matrix[a, b] -= admittance
-                    matrix[b, a] -= admittance
-        for out, control, value in self.transconductance:
-            matrix[out, control] += value
-        return matrix
+        conductance, capacitance = self.stamped()
+        return conductance + (2j * math.pi * frequency) * capacitance
+
+    def stamped(self):
+        """Real conductance (with the transconductances) and capacitance matrices, built once per element count."""
+        key = (len(self.conductance), len(self.capacitance), len(self.transconductance))
+        if getattr(self, "_stamped", (None,))[0] != key:
+            matrices = []
+            for elements in (self.conductance, self.capacitance):
+                matrix = np.zeros((self.size, self.size))
+                for a, b, value in elements:
+                    matrix[a, a] += value
+                    if b is not None:
+                        matrix[b, b] += value
+                        matrix[a, b] -= value
+                        matrix[b, a] -= value
+                matrices.append(matrix)
+            for out, control, value in self.transconductance:
+                matrices[0][out, control] += value
+            self._stamped = (key, matrices[0], matrices[1])
+        return self._stamped[1], self._stamped[2]
 
 
 def stamp_resistor(network, a, b, ohms, temp):
@@ -225,6 +233,8 @@ def network(spec, tables, sized, code, layout=SCHEMATIC, narrowed=(), vb=None):
                       device(tables.pfet, length["unit_p"], width["unit_p"], vdd - volts, vdd - vout),
                       switch(tables, vout, width["switch_in_n"], width["switch_in_p"], length["switch_in_n"], on),
                       switch(tables, vb, width["switch_vb_n"], width["switch_vb_p"], length["switch_vb_n"], not on))
+    gate_dummies = {on: dummy(tables, vout if on else vb, layout.gate_dummies, length["switch_in_n"])
+                    for on in (True, False)}
     for unit, on in enumerate(enabled):
         nfet, pfet, to_in, to_vb = states[on]
         volts = vout if on else vb
@@ -252,8 +262,7 @@ def network(spec, tables, sized, code, layout=SCHEMATIC, narrowed=(), vb=None):
                                   "wiring"))
         current += pfet.current
         net.capacitance.append((node, IN, layout.in_gate_farads))
-        net.capacitance.append((node, None, layout.gate_farads + dummy(tables, vout if on else vb, layout.gate_dummies,
-                                                                          length["switch_in_n"])))
+        net.capacitance.append((node, None, layout.gate_farads + gate_dummies[on]))
         for far, sw, group in ((IN, to_in, "switches to in"), (VB, to_vb, "switches to vb")):
             net.conductance.append((node, far, sw.conductance))
             net.noise.append((node, far, 4 * BOLTZMANN * temp * sw.conductance, group))

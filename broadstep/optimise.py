@@ -1,11 +1,10 @@
 import itertools
 import json
 import math
+import multiprocessing
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
-
-import numpy as np
-from scipy.optimize import minimize
 
 from . import lookup, model, pdk, sizing
 from .sizing import Mos, Resistor, Sizing
@@ -14,11 +13,12 @@ from .sizing import Mos, Resistor, Sizing
 FINGERS = ("unit_n", "unit_p", "switch_in_n", "switch_in_p", "switch_vb_n", "switch_vb_p")
 # Rup and Rdn are equal, so out sits near the units' trip point, and share one resistor array in the layout.
 LOADS = ("load",)
+VARIABLES = FINGERS + LOADS
 START = {"unit_n": 3.0, "unit_p": 6.0, "switch_in_n": 12.0, "switch_in_p": 2.0, "switch_vb_n": 4.0,
          "switch_vb_p": 8.0, "load": 2400.0}  # fingers, and Ohm a side at tt
 BOUNDS = {"unit_n": (1, 12), "unit_p": (1, 24), "switch_in_n": (1, 32), "switch_in_p": (1, 16),
           "switch_vb_n": (1, 16), "switch_vb_p": (1, 16), "load": (500.0, 20000.0)}
-SCALE = {**{name: 1.0 for name in FINGERS}, "load": 1000.0}
+LOAD_RATIO = 1.005  # between neighbouring loads of the search grid
 
 # DRAWN PARTS THE OPTIMISER DOES NOT MOVE
 LENGTH = 0.15  # um, every switch and unit, for the highest fT
@@ -47,7 +47,10 @@ TARGETS = {  # limit row: (margin, relative)
     "supply_current": (0.10, True),
     "isolation": (1.0, False),  # dB
 }
-ITERATIONS = 200
+ROUNDS = 400  # polls of the pattern search, at most
+STEP_SHARE = 8  # first step of a finger count, as a share of its range
+LOAD_STEPS = (16, 4, 1)  # grid points, about 8 %, 2 % and 0.5 %
+LOAD_FINE = 4  # first load step once the finger steps are down to one
 
 
 class SizingFailed(Exception):
@@ -178,96 +181,156 @@ def evaluate(spec, corners, sized, layout, full=False):
     return Evaluation(sized, figures, rows, margins)
 
 
-class Problem:
-    """The model at every corner as functions of the scaled variables, evaluated once per point."""
-
-    def __init__(self, spec, corners, layout, names, whole=False):
-        self.spec, self.corners, self.layout, self.names, self.whole = spec, corners, layout, names, whole
-        self.cache = {}
-
-    def point(self, x, fixed):
-        point = dict(fixed)
-        point.update({name: value * SCALE[name] for name, value in zip(self.names, x)})
-        return point
-
-    def evaluation(self, x, fixed):
-        key = (tuple(np.round(x, 12)), tuple(sorted(fixed.items())))
-        if key not in self.cache:
-            sized = build(self.spec, self.corners["tt"], self.point(x, fixed), whole=self.whole)
-            self.cache[key] = evaluate(self.spec, self.corners, sized, self.layout)
-        return self.cache[key]
-
-    def shares(self, x, fixed):
-        evaluation = self.evaluation(x, fixed)
-        return np.array([share for _, share in evaluation.margins.values()])
+# SEARCH
+# The search compares figures only with these tolerances, and keeps the earlier candidate on a tie, so differences
+# in the last bits of the model (another host's BLAS kernels, say) can't change which sizing wins.
+SHARE_TOLERANCE = 1e-6  # target shares
+FLATNESS_TOLERANCE = 1e-4  # dB
 
 
-def widest_margin(problem, start, fixed):
-    """Largest t with every binding row at least t targets from its limit (SLSQP from the given start)."""
-    names = problem.names
-    x0 = np.array([start[name] / SCALE[name] for name in names])
-    t0 = float(problem.shares(x0, fixed).min())
-    bounds = [(BOUNDS[name][0] / SCALE[name], BOUNDS[name][1] / SCALE[name]) for name in names] + [(None, None)]
-    constraints = [{"type": "ineq", "fun": lambda z: problem.shares(z[:-1], fixed) - z[-1]}]
-    found = minimize(lambda z: -z[-1], np.append(x0, t0), method="SLSQP", bounds=bounds, constraints=constraints,
-                     options={"maxiter": ITERATIONS, "ftol": 1e-6})
-    x = found.x[:-1]
-    return {name: value * SCALE[name] for name, value in zip(names, x)}, float(problem.shares(x, fixed).min())
+@dataclass(frozen=True)
+class Score:
+    shares: tuple  # every target share, capped at 1, rising
+    flatness: float  # dB, largest at any code and corner
+
+    @classmethod
+    def of(cls, evaluation):
+        return cls(tuple(sorted(min(share, 1.0) for _, share in evaluation.margins.values())), evaluation.flatness)
+
+    def beats(self, other):
+        """Wider shares from the smallest up, then a flatter band."""
+        for mine, theirs in zip(self.shares, other.shares):
+            if mine > theirs + SHARE_TOLERANCE:
+                return True
+            if mine < theirs - SHARE_TOLERANCE:
+                return False
+        return self.flatness < other.flatness - FLATNESS_TOLERANCE
 
 
-def flattest(problem, start, fixed):
-    """Least flatness at any code and corner with every binding row still at its target margin.
-
-    The largest flatness is not smooth, so it is bounded by a variable that SLSQP pushes down. Where that fails to
-    keep the targets, the start stands.
-    """
-    names = problem.names
-    x0 = np.array([start[name] / SCALE[name] for name in names])
-    bounds = [(BOUNDS[name][0] / SCALE[name], BOUNDS[name][1] / SCALE[name]) for name in names] + [(None, None)]
-
-    def flatness(x):
-        evaluation = problem.evaluation(x, fixed)
-        return np.array([value for (row, _), value in evaluation.rows.items() if row.startswith("flatness_")])
-
-    constraints = [{"type": "ineq", "fun": lambda z: problem.shares(z[:-1], fixed) - 1},
-                   {"type": "ineq", "fun": lambda z: z[-1] - flatness(z[:-1])}]
-    found = minimize(lambda z: z[-1], np.append(x0, flatness(x0).max()), method="SLSQP", bounds=bounds,
-                     constraints=constraints, options={"maxiter": ITERATIONS, "ftol": 1e-6})
-    x = found.x[:-1]
-    if problem.shares(x, fixed).min() < 1 - 1e-6 or flatness(x).max() > flatness(x0).max():
-        return dict(start)
-    return {name: value * SCALE[name] for name, value in zip(names, x)}
-
-
-# WHOLE FINGERS
-def better(first, second):
-    """The evaluation that holds every target, or the wider smallest margin, and then the lower flatness."""
-    def key(evaluation):
-        return min(evaluation.smallest[1][1], 1.0), -evaluation.flatness
-
-    return second if first is None or key(second) > key(first) else first
-
-
-def rounded(problem, relaxed):
-    """Every floor and ceiling of the relaxed finger counts, the best three with the load solved again."""
-    choices = [sorted({max(BOUNDS[name][0], math.floor(relaxed[name])), min(BOUNDS[name][1], math.ceil(relaxed[name]))})
-               for name in FINGERS]
-    loads = Problem(problem.spec, problem.corners, problem.layout, list(LOADS), whole=True)
-    x = np.array([relaxed[name] / SCALE[name] for name in LOADS])
-    ranked = []
-    for combination in itertools.product(*choices):
-        fixed = dict(zip(FINGERS, (float(value) for value in combination)))
-        ranked.append((-float(loads.shares(x, fixed).min()), combination))
-    ranked.sort()
+def best_of(found):
+    """The first (state, score) that no later one beats, skipping states the model can't solve."""
     best = None
-    for _, combination in ranked[:3]:
-        fixed = dict(zip(FINGERS, (float(value) for value in combination)))
-        solved, smallest = widest_margin(loads, relaxed, fixed)
-        if smallest >= 1:
-            solved = flattest(loads, solved, fixed)
-        sized = build(problem.spec, problem.corners["tt"], {**fixed, **solved}, whole=True, snap=True)
-        best = better(best, evaluate(problem.spec, problem.corners, sized, problem.layout))
+    for state, score in found:
+        if score is not None and (best is None or score.beats(best[1])):
+            best = (state, score)
     return best
+
+
+def load_ohms(index):
+    return BOUNDS["load"][0] * LOAD_RATIO ** index
+
+
+def load_index(ohms):
+    return int(round(math.log(ohms / BOUNDS["load"][0]) / math.log(LOAD_RATIO)))
+
+
+def load_range():
+    return 0, load_index(BOUNDS["load"][1])
+
+
+def drawn(spec, tt, fingers, load):
+    point = {name: float(value) for name, value in zip(FINGERS, fingers)}
+    point["load"] = load_ohms(load)
+    return build(spec, tt, point, whole=True, snap=True)
+
+
+_TASK = None  # spec, corners and layout of the search, inherited by the forked workers
+_SCORES = {}  # (fingers, load): score, one copy in each process of the search
+
+
+def _score(fingers, load):
+    if (fingers, load) not in _SCORES:
+        spec, corners, layout = _TASK
+        try:
+            sized = drawn(spec, corners["tt"], fingers, load)
+            _SCORES[(fingers, load)] = Score.of(evaluate(spec, corners, sized, layout))
+        except (model.ModelError, lookup.TableError, SizingFailed):
+            _SCORES[(fingers, load)] = None
+    return _SCORES[(fingers, load)]
+
+
+def _solved(fingers, load, steps=LOAD_STEPS):
+    """The best load for these fingers, by a pattern search on the load grid from `load`."""
+    low, high = load_range()
+    best = (load, _score(fingers, load))
+    for step in steps:
+        while True:
+            moves = [value for value in (best[0] + step, best[0] - step) if low <= value <= high]
+            found = best_of((value, _score(fingers, value)) for value in moves)
+            if found is None or (best[1] is not None and not found[1].beats(best[1])):
+                break
+            best = found
+    return (fingers, best[0]), best[1]
+
+
+def _solved_task(task):
+    return _solved(*task)
+
+
+def finger_moves(fingers, steps):
+    """Each finger count moved up and then down by its step, in a fixed order, inside its bounds."""
+    found = []
+    for index, (name, step) in enumerate(zip(FINGERS, steps)):
+        low, high = BOUNDS[name]
+        for sign in (1, -1):
+            value = min(max(fingers[index] + sign * step, low), high)
+            if value != fingers[index]:
+                found.append(fingers[:index] + (value,) + fingers[index + 1:])
+    return found
+
+
+def finger_pairs(fingers):
+    """Every two finger counts moved together by one finger each, in every direction."""
+    found = []
+    for first, second in itertools.combinations(range(len(FINGERS)), 2):
+        for signs in itertools.product((1, -1), repeat=2):
+            moved = list(fingers)
+            for index, sign in zip((first, second), signs):
+                moved[index] += sign
+            if all(BOUNDS[name][0] <= value <= BOUNDS[name][1] for name, value in zip(FINGERS, moved)):
+                found.append(tuple(moved))
+    return found
+
+
+def search(spec, corners, layout, jobs=1):
+    """Pattern search over the finger counts from START, with the load solved again for every candidate.
+
+    Steps start at an eighth of each range and halve when no move helps. Once no one-finger move helps, pairs of
+    one-finger moves are tried. The search ends when nothing beats the point reached, or after ROUNDS polls.
+    """
+    global _TASK
+    _TASK = (spec, corners, layout)
+    _SCORES.clear()
+    pool = ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("fork")) if jobs > 1 else None
+    try:
+        fingers = tuple(int(round(START[name])) for name in FINGERS)
+        (fingers, load), score = _solved(fingers, load_index(START["load"]))
+        if score is None:
+            raise SizingFailed(f"the model can't be solved at the search's start, {START}")
+        steps = [max(1, (BOUNDS[name][1] - BOUNDS[name][0]) // STEP_SHARE) for name in FINGERS]
+        paired = False
+        for _ in range(ROUNDS):
+            candidates = finger_pairs(fingers) if paired else finger_moves(fingers, steps)
+            coarse = any(step > 1 for step in steps)
+            load_steps = LOAD_STEPS if coarse else LOAD_STEPS[LOAD_STEPS.index(LOAD_FINE):]
+            tasks = [(candidate, load, load_steps) for candidate in candidates]
+            found = list(pool.map(_solved_task, tasks) if pool else map(_solved_task, tasks))
+            best = best_of(found)
+            if best is not None and best[1].beats(score):
+                (fingers, load), score = best
+                paired = False
+            elif coarse:
+                steps = [max(1, step // 2) for step in steps]
+            elif not paired:
+                paired = True
+            else:
+                break
+    finally:
+        if pool:
+            pool.shutdown()
+        _TASK = None
+        _SCORES.clear()
+    return fingers, load
 
 
 def load_corners(spec, tables_folder):
@@ -279,20 +342,16 @@ def load_corners(spec, tables_folder):
     return corners
 
 
-def size(spec, corners, layout):
+def size(spec, corners, layout, jobs=1):
     """The sized block and its evaluation at every corner, or SizingFailed naming the row that can't be met."""
-    problem = Problem(spec, corners, layout, list(FINGERS + LOADS))
-    widest, smallest = widest_margin(problem, START, {})
-    evaluation = rounded(problem, widest)
-    # flatness bought with the fingers as well can leave too little margin for rounding, so both are rounded
-    if smallest >= 1:
-        evaluation = better(evaluation, rounded(problem, flattest(problem, widest, {})))
+    fingers, load = search(spec, corners, layout, jobs)
+    evaluation = evaluate(spec, corners, drawn(spec, corners["tt"], fingers, load), layout, full=True)
     (row, corner), (distance, share) = evaluation.smallest
     if distance < 0:
         value, unit = shown(row, evaluation.rows[(row, corner)])
         raise SizingFailed(f"{row} can't be met at {corner}: the best sizing reaches {value} {unit} against "
                            f"{limit_text(spec, row)}")
-    return evaluate(spec, corners, evaluation.sized, layout, full=True)
+    return evaluation
 
 
 # OUTPUT

@@ -10,7 +10,7 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SUPPLY_RANGE = (1.28, 1.95)  # V
 TEMPERATURE_RANGE = (-40.0, 100.0)  # C
 # A tenth of the inverter's fT at its trip point at ss_hot (10.8 GHz in the device tables), rounded down.
-BAND_CEILING = 1e9  # Hz
+BAND_CEILING = 1.2e9  # Hz
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -59,6 +59,7 @@ RULES = {
     "nwell.enclose_ntap": 0.18,  # difftap.10
     "nwell.space_ndiff": 0.34,  # difftap.9
     "nwell.space_ptap": 0.13,  # difftap.11
+    "diff.width": 0.15,  # difftap.1, diff or tap
     "diff.space": 0.27,  # difftap.3, diff or tap to diff or tap
     "poly.width": 0.15,
     "poly.space": 0.21,

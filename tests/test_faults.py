@@ -169,8 +169,6 @@ def test_half_length_load_is_predicted_to_fail_gain_max_698():
     assert least < spec.load(SPEC).limits["gain_max"].low
 
 
-@pytest.mark.xfail(strict=True, reason="the sizing report predicts step 1 of 7.40 dB at fs with S0's nfet at half "
-                                       "width, 0.40 dB over the 7 dB limit; the extracted run reached 7.61 dB")
 def test_half_width_slice_is_predicted_half_a_decibel_past_the_step_limit():
     rows = report_table("| corner | nfet, step1_470")
     least = min(decibels(row[name]) for row in rows for name in ("nfet, step1_470", "nfet, step1_698"))

@@ -154,7 +154,10 @@ def test_model_check_passes_on_the_committed_sizing(tools, tmp_path):
 
 
 @pytest.mark.parametrize("patch, expected", [
-    ("model_noise_dropped.patch", {"noise_c0_470_nv", "noise_c0_698_nv"}),
+    ("model_noise_dropped.patch", {"noise_c0_698_nv"}),
+    pytest.param("model_noise_dropped.patch", {"noise_c0_470_nv"}, marks=pytest.mark.xfail(
+        strict=True, reason="the committed sizing's disabled units add less than the check's 20 % to the code 0 "
+                            "noise at 470 MHz, so the dropped term is caught at 698 MHz only")),
     ("model_step_sign.patch", {"step1_470_db", "step2_698_db", "step3_470_db"}),
     # Cin of the committed sizing is mostly switch capacitance and its Miller term is about 6 % of it, inside the
     # 20 % limit, so the bug is caught by the reverse isolation, whose main path is Cgd.

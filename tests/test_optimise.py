@@ -115,23 +115,80 @@ def test_every_row_holds_at_the_committed_rounded_point(specification, corners):
         assert "Every binding row holds its target margin at every corner." in report
 
 
+# THE SEARCH
+def score(shares, flatness=1.0):
+    return optimise.Score(tuple(shares), flatness)
+
+
+@pytest.mark.parametrize("wider, narrower", [
+    (score([0.5 + 1.5e-6, 1.0]), score([0.5, 1.0])),  # just past the share tolerance
+    (score([1.0, 1.0], 1.5), score([1.0 - 1.5e-6, 1.0], 0.5)),  # shares before flatness
+    (score([0.5, 0.9 + 1.5e-6]), score([0.5, 0.9])),  # the second smallest decides a tie on the smallest
+    (score([0.5 + 0.5e-6, 1.0], 1.0), score([0.5, 1.0], 1.0 + 1.5e-4)),  # shares tie, so the flatter wins
+])
+def test_score_beats_in_one_order_only(wider, narrower):
+    assert wider.beats(narrower)
+    assert not narrower.beats(wider)
+
+
+@pytest.mark.parametrize("first, second", [
+    (score([0.5, 1.0], 1.0), score([0.5 + 0.5e-6, 1.0], 1.0 + 0.5e-4)),
+    (score([1.0, 1.0], 2.0), score([1.0, 1.0], 2.0 - 0.5e-4)),
+])
+def test_differences_inside_the_tolerances_are_ties_and_the_earlier_stays(first, second):
+    assert not first.beats(second) and not second.beats(first)
+    assert optimise.best_of([("a", first), ("b", second)])[0] == "a"
+    assert optimise.best_of([("b", second), ("a", first)])[0] == "b"
+
+
+def test_best_is_picked_in_either_order_and_unsolved_states_are_skipped():
+    found = [("narrow", score([0.4, 1.0])), ("failed", None), ("wide", score([0.6, 1.0]))]
+    assert optimise.best_of(found)[0] == "wide"
+    assert optimise.best_of(list(reversed(found)))[0] == "wide"
+    assert optimise.best_of([("failed", None)]) is None
+
+
+def test_score_caps_shares_at_the_target_and_sorts_them():
+    evaluation = optimise.Evaluation(None, {}, {("flatness_c3", "tt"): 1.2, ("flatness_c0", "ss_hot"): 1.7},
+                                     {("noise_470", "tt"): (1e-10, 2.5), ("gain_max_698", "ss_hot"): (0.5, 0.5)})
+    assert optimise.Score.of(evaluation) == score([0.5, 1.0], 1.7)
+
+
+def test_load_grid_holds_its_bounds_and_steps():
+    low, high = optimise.load_range()
+    assert low == 0 and optimise.load_ohms(low) == pytest.approx(optimise.BOUNDS["load"][0])
+    assert optimise.load_ohms(high) == pytest.approx(optimise.BOUNDS["load"][1], rel=optimise.LOAD_RATIO - 1)
+    assert optimise.load_index(optimise.load_ohms(123)) == 123
+    assert optimise.load_ohms(124) / optimise.load_ohms(123) == pytest.approx(optimise.LOAD_RATIO)
+
+
+def test_finger_moves_stay_inside_the_bounds():
+    lowest = tuple(optimise.BOUNDS[name][0] for name in optimise.FINGERS)
+    moves = optimise.finger_moves(lowest, [4] * len(optimise.FINGERS))
+    assert len(moves) == len(optimise.FINGERS)
+    assert all(optimise.BOUNDS[name][0] <= value <= optimise.BOUNDS[name][1]
+               for move in moves for name, value in zip(optimise.FINGERS, move))
+    pairs = optimise.finger_pairs(lowest)
+    assert pairs and all(sum(move) == sum(lowest) + 2 for move in pairs)
+
+
 # THE OPTIMISER
-def test_optimiser_gives_the_same_sizing_twice(specification, corners, monkeypatch):
-    monkeypatch.setattr(optimise, "ITERATIONS", 4)
+def test_optimiser_gives_the_same_sizing_twice_and_on_any_number_of_processes(specification, corners, monkeypatch):
+    monkeypatch.setattr(optimise, "ROUNDS", 2)
     first = optimise.sizing_text(specification, optimise.size(specification, corners, model.LAYOUT).sized)
-    second = optimise.sizing_text(specification, optimise.size(specification, corners, model.LAYOUT).sized)
+    second = optimise.sizing_text(specification, optimise.size(specification, corners, model.LAYOUT, jobs=2).sized)
     assert first == second
 
 
 def test_infeasible_specification_names_its_row_and_writes_nothing(monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(optimise, "ITERATIONS", 4)
+    monkeypatch.setattr(optimise, "ROUNDS", 2)
     monkeypatch.chdir(ROOT)
     text = SPEC.read_text().replace('[limits.gain_max]\nmin = {value = 12, unit = "dB"}',
                                     '[limits.gain_max]\nmin = {value = 40, unit = "dB"}')
     assert "value = 40" in text
     harder = tmp_path / "harder.toml"
     harder.write_text(text)
-    assert main(["size", str(harder), "--out", str(tmp_path / "out")]) == 1
+    assert main(["size", str(harder), "--out", str(tmp_path / "out"), "--jobs", "1"]) == 1
     assert re.search(r"gain_max_(470|698) can't be met at \w+: the best sizing reaches [\d.]+ dB against at least "
                      r"40 dB", capsys.readouterr().err)
     assert not (tmp_path / "out").exists()

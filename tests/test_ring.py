@@ -6,7 +6,7 @@ import pytest
 from broadstep import pdk, sizing, spec
 from broadstep.checks import ring, ringdraw
 from broadstep.cli import main
-from broadstep.layout import amplifier
+from broadstep.layout import amplifier, rings
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -136,6 +136,86 @@ def test_poly_and_resistor_outside_the_ring(built, tmp_path, name):
     box = damaged.bounds()
     damaged.add(name, box.right + 5, box.top - 2, box.right + 6, box.top - 1)
     assert any("lie outside the ring" in miss for miss in misses(damaged.write(tmp_path / "a.gds")))
+
+
+# TAP WIDTH
+def narrowed(built, kept, *places):
+    """A copy whose ring keeps kept um of its south side's tap over 3 um at each offset from the side's middle."""
+    damaged = Copy(built)
+    box = damaged.bounds()
+    middle = (box.left + box.right) / 2
+    for offset in places:
+        x = middle + offset
+        damaged.cut(["tap"], x - 1.5, box.bottom - 1, x + 1.5, box.bottom + rings.tap_width() - kept)
+    return damaged
+
+
+@pytest.mark.parametrize("kept", [0.2, 0.15])
+def test_tap_down_to_the_kit_width_passes(built, tmp_path, kept):
+    found = ring.check(narrowed(built, kept, 0.0).write(tmp_path / "a.gds"))
+    assert found.passed, found.misses
+    assert found.holes == 3
+
+
+@pytest.mark.parametrize("kept", [0.145, 0.1])
+def test_tap_under_the_kit_width_opens_the_ring(built, tmp_path, kept):
+    damaged = narrowed(built, kept, 0.0)
+    box = damaged.bounds()
+    found = misses(damaged.write(tmp_path / "a.gds"))
+    middle = (box.left + box.right) / 2
+    spot = f"({middle:.2f}, {box.bottom + rings.tap_width() - kept / 2:.2f}) um"
+    assert found[0] == (f"the ring's p+ tap is narrower than the kit's 0.15 um (difftap.1) at 1 place, down to "
+                        f"{kept:.3f} um near {spot}, and the ring is judged without them")
+    assert found[1].startswith("the ring is open: a gap near")
+
+
+@pytest.mark.parametrize("west, east", [(0.1, 0.12), (0.12, 0.1)])
+def test_narrowest_place_is_reported(built, tmp_path, west, east):
+    damaged = Copy(narrowed(built, west, -20.0).write(tmp_path / "west.gds"))
+    box = damaged.bounds()
+    middle = (box.left + box.right) / 2
+    damaged.cut(["tap"], middle + 18.5, box.bottom - 1, middle + 21.5, box.bottom + rings.tap_width() - east)
+    found = misses(damaged.write(tmp_path / "a.gds"))
+    x = middle - 20 if west < east else middle + 20
+    assert f"at 2 places, down to 0.100 um near ({x:.2f}, " in found[0]
+
+
+def test_ring_narrow_all_round(built, tmp_path):
+    damaged = Copy(built)
+    whole = damaged.ring()
+    damaged.replace("tap", damaged.region("tap") - whole + whole.sized(int(-0.095 / damaged.dbu)))
+    found = misses(damaged.write(tmp_path / "a.gds"))
+    assert found[0].startswith("the ring's p+ tap is narrower than the kit's 0.15 um (difftap.1) at ")
+    assert found[1:] == ["no closed p+ tap ring is left without the narrow places"]
+
+
+def shifted(built, tmp_path, offset):
+    """A copy with 1.86 um of the ring's south side moved inward by offset, as the ring draw shifts a piece."""
+    box = Copy(built).bounds()
+    mutant = ringdraw.Mutant(0, "shift", pdk.snap(box.right - 11.7), box.bottom, 1.86, offset)
+    return ringdraw.apply(built, mutant, tmp_path / "shifted.gds")
+
+
+def test_jog_that_keeps_the_kit_width_passes(built, tmp_path):
+    found = ring.check(shifted(built, tmp_path, 0.14))
+    assert found.passed, found.misses
+
+
+@pytest.mark.parametrize("offset", [0.145, 0.17])
+def test_jog_under_the_kit_width_opens_the_ring(built, tmp_path, offset):
+    found = misses(shifted(built, tmp_path, offset))
+    neck = rings.tap_width() - offset
+    assert found[0].startswith(f"the ring's p+ tap is narrower than the kit's 0.15 um (difftap.1) at 2 places, "
+                               f"down to {neck:.3f} um near")
+    assert found[1].startswith("the ring is open: a gap near")
+
+
+def test_tap_width_rule_missing_from_the_table(built, monkeypatch, capsys):
+    monkeypatch.delitem(pdk.RULES, ring.TAP_WIDTH, raising=False)
+    with pytest.raises(pdk.KitError, match="no design rule named 'diff.width'"):
+        ring.check(built)
+    assert main(["check-ring", str(built)]) == 1
+    assert "diff.width" in capsys.readouterr().err
 
 
 # CONTACTS

@@ -49,18 +49,18 @@ def report_rows(text):
 
 # FITS
 def test_fitted_pole_and_gain_of_code_3_match_the_hand_calculation(read):
-    # gain_c3 at tt reads 17.0309 dB at 470 MHz and 16.2145 dB at 698 MHz.
-    # r = |H1|^2 / |H2|^2 = 10^(0.8164 / 10) = 1.206813
-    # p^2 = (698^2 - r 470^2) / (r - 1) = 1.066756e6 MHz^2, so p = 1032.84 MHz
-    # A0 = 10^(17.0309 / 20) sqrt(1 + 470^2 / p^2) = 7.80571 V/V
-    # rout = 1 / (2 pi p 0.5 pF) = 308.189 Ohm and gm = A0 / rout = 25.3276 mS
-    gain, pole = veriloga.gain_pole(470e6, 698e6, 17.0309, 16.2145)
-    assert pole == pytest.approx(1032.84e6, rel=1e-5)
-    assert gain == pytest.approx(7.80571, rel=1e-5)
+    # gain_c3 at tt reads 16.862 dB at 470 MHz and 16.1359 dB at 698 MHz.
+    # r = |H1|^2 / |H2|^2 = 10^(0.7261 / 10) = 1.181980
+    # p^2 = (698^2 - r 470^2) / (r - 1) = 1.242472e6 MHz^2, so p = 1114.66 MHz
+    # A0 = 10^(16.862 / 20) sqrt(1 + 470^2 / p^2) = 7.56195 V/V
+    # rout = 1 / (2 pi p 0.5 pF) = 285.566 Ohm and gm = A0 / rout = 26.4806 mS
+    gain, pole = veriloga.gain_pole(470e6, 698e6, 16.862, 16.1359)
+    assert pole == pytest.approx(1114.66e6, rel=1e-5)
+    assert gain == pytest.approx(7.56195, rel=1e-5)
     code = veriloga.read(read, RUN).corners["tt"].codes[3]
     fitted = veriloga.fit_code(read, code, "tt")
-    assert float(fitted["rout"]) == pytest.approx(308.189, rel=1e-5)
-    assert float(fitted["gm"]) == pytest.approx(25.3276e-3, rel=1e-5)
+    assert float(fitted["rout"]) == pytest.approx(285.566, rel=1e-5)
+    assert float(fitted["gm"]) == pytest.approx(26.4806e-3, rel=1e-5)
 
 
 def test_no_pole_fits_a_gain_that_rises(read):
@@ -70,7 +70,7 @@ def test_no_pole_fits_a_gain_that_rises(read):
 
 def test_cubic_term_puts_iip3_at_the_tone_testbench_amplitude(read):
     plan = tone.Plan.of(read)
-    for level in (-5.0, 4.72619):
+    for level in (-5.0, 4.3059):
         assert 4 / (3 * abs(veriloga.cubic(read.reference, level))) == pytest.approx(plan.amplitude(level) ** 2)
 
 
@@ -109,9 +109,9 @@ def damage(run, how):
     elif how == "values header":
         values.write_text("row;where;value\n" + values.read_text())
     elif how == "values fields":
-        values.write_text(values.read_text().replace("iip3,tt,4.72619,dBm,layout", "iip3,tt,4.72619,dBm"))
+        values.write_text(values.read_text().replace("iip3,tt,4.3059,dBm,layout", "iip3,tt,4.3059,dBm"))
     elif how == "values number":
-        values.write_text(values.read_text().replace("iip3,ff_cold,14.0456", "iip3,ff_cold,14.04.56"))
+        values.write_text(values.read_text().replace("iip3,ff_cold,11.3331", "iip3,ff_cold,11.33.31"))
 
 
 @pytest.mark.parametrize("how, message", [
@@ -121,7 +121,7 @@ def damage(run, how):
     ("noise log", "spec/noise/ss_hot/run.log: no such log"),
     ("values header", "values.csv: garbled, the first line is not row,where,value,unit,netlist"),
     ("values fields", "values.csv line 2: garbled, 4 fields in place of 5"),
-    ("values number", "values.csv line 4: garbled, '14.04.56' is not a number"),
+    ("values number", "values.csv line 4: garbled, '11.33.31' is not a number"),
 ])
 def test_bad_run_fails_with_one_error(read, tmp_path, monkeypatch, capsys, how, message):
     run = run_copy(tmp_path)
@@ -158,10 +158,10 @@ def test_failed_compile_fails_with_one_error(tools, tmp_path):
 
 # LIMITS AND THE WORST ROW
 @pytest.mark.parametrize("figure, transistors, limit, relative", [
-    ("gain_c2_470_db", 10.8247, 0.3, False),
-    ("noise_c0_698_nv", 9.41172, 0.10, True),
-    ("iip3_dbm", 4.72619, 1.0, False),
-    ("idd_c1_ma", 3.23425, 0.05, True),
+    ("gain_c2_470_db", 10.3336, 0.3, False),
+    ("noise_c0_698_nv", 10.6359, 0.10, True),
+    ("iip3_dbm", 4.3059, 1.0, False),
+    ("idd_c1_ma", 3.5925, 0.05, True),
 ])
 @pytest.mark.parametrize("sign", [1, -1])
 def test_a_row_just_past_its_limit_fails(figure, transistors, limit, relative, sign):
@@ -259,9 +259,9 @@ def test_stale_model_fails_against_a_new_run(tools, tmp_path, monkeypatch, capsy
     older = run_copy(tmp_path)
     log = older / "spec" / "ac" / "tt" / "run.log"
     text = log.read_text()
-    assert "gain_c3_470_db = 17.0309\n" in text and "gain_c3_698_db = 16.2145\n" in text
-    log.write_text(text.replace("gain_c3_470_db = 17.0309", "gain_c3_470_db = 17.4309")
-                   .replace("gain_c3_698_db = 16.2145", "gain_c3_698_db = 16.6145"))
+    assert "gain_c3_470_db = 16.862\n" in text and "gain_c3_698_db = 16.1359\n" in text
+    log.write_text(text.replace("gain_c3_470_db = 16.862", "gain_c3_470_db = 17.262")
+                   .replace("gain_c3_698_db = 16.1359", "gain_c3_698_db = 16.5359"))
     stale, _ = veriloga.write(spec.load(SPEC), older, tmp_path / "stale")
     monkeypatch.chdir(tmp_path)
     assert main(["va-check", str(SPEC), "--run", str(RUN), "--model", str(stale)]) == 1

@@ -11,6 +11,7 @@ REACH = 2.0  # um from any point of the ring to a licon, and to a contact up to 
 GAP = 2.0  # um, gaps up to twice this are told apart from a device outside the ring
 MARGIN = 5.0  # um round the cell for the outside region
 SUPPLY = "vss"
+TAP_WIDTH = "diff.width"
 
 
 class RingError(Exception):
@@ -107,9 +108,15 @@ def find_ring(shapes, found):
     if ptap.is_empty():
         found.misses.append("no p+ tap (tap under psdm) in the cell, so there is no guard ring")
         return None
-    closed = [polygon for polygon in ptap.each() if polygon.holes()]
-    if not closed:
+    ring = _largest_closed(shapes, ptap, found)
+    if ring is None:
         found.misses.append(f"no closed p+ tap ring: none of the {ptap.count()} p+ tap pieces encloses anything")
+    return ring
+
+
+def _largest_closed(shapes, region, found):
+    closed = [polygon for polygon in region.each() if polygon.holes()]
+    if not closed:
         return None
     ring = max(closed, key=lambda polygon: polygon.bbox().area())
     found.holes = ring.holes()
@@ -117,11 +124,34 @@ def find_ring(shapes, found):
     return db.Region(ring)
 
 
-def _enclosure(shapes, ring, found):
+def _wide_enough(shapes, whole, found):
+    """The ring without its stretches of tap narrower than the kit allows, or None when no closed ring is left."""
+    limit = pdk.rule(TAP_WIDTH)
+
+    # Euclidean metric, so that the two inner corners of a jog count as well as two facing sides
+    pairs = whole.width_check(shapes.units(limit), False, db.Metrics.Euclidian)
+    if pairs.is_empty():
+        return whole
+    narrowest = min(pairs.each(), key=lambda pair: (pair.distance(), pair.bbox().center().x, pair.bbox().center().y))
+
+    # Cut the pairs' boxes, not their slanted polygons, which keep the gap test from closing a short gap.
+    cut = db.Region([pair.bbox() for pair in pairs.each()]).merged()
+    places = f"{cut.count()} place" + ("s" if cut.count() > 1 else "")
+    found.misses.append(f"the ring's p+ tap is narrower than the kit's {limit:g} um (difftap.1) at {places}, down to "
+                        f"{shapes.um(narrowest.distance()):.3f} um near {shapes.spot(db.Region(narrowest.bbox()))}, "
+                        f"and the ring is judged without them")
+
+    ring = _largest_closed(shapes, (whole - cut).merged(), found)
+    if ring is None:
+        found.misses.append("no closed p+ tap ring is left without the narrow places")
+    return ring
+
+
+def _enclosure(shapes, ring, whole, found):
     devices = db.Region()
     for name in DEVICE_LAYERS:
         devices += shapes.region(name)
-    devices += shapes.region("tap") - ring
+    devices += shapes.region("tap") - whole
     devices.merge()
     frame = db.Region((shapes.cell.bbox() + ring.bbox()).enlarged(shapes.units(MARGIN)))
 
@@ -187,10 +217,13 @@ def check(path):
     layout, cell = read(path)
     shapes = Shapes(layout, cell)
     found = Ring(cell.name)
-    ring = find_ring(shapes, found)
+    whole = find_ring(shapes, found)
+    if whole is None:
+        return found
+    ring = _wide_enough(shapes, whole, found)
     if ring is None:
         return found
-    _enclosure(shapes, ring, found)
+    _enclosure(shapes, ring, whole, found)
     mcon = _contacts(shapes, ring, found)
     _supply(shapes, mcon, found)
     return found

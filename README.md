@@ -2,7 +2,7 @@
 
 ```
 make          # build tvws-rf-amp from specs/tvws-rf-amp.toml and run its sign-off
-make test     # device tables, unit tests, then the table check, model check, bench check, sizing, build, sign-off and guard-ring check of every design
+make test     # device tables and unit tests, then the sizing, table check, model check, bench check, build, sign-off and guard-ring check of every design
 ```
 
 broad-step sizes, draws and signs off a four-step RF variable-gain amplifier on SKY130 from one specification file. The amplifier is a complementary transconductor (nfet_01v8 and pfet_01v8), self-biased through a poly feedback resistor, split into eight gate-steered unit slices. Code k connects 2^k units to the input, so each gain step is close to 6 dB.
@@ -14,7 +14,7 @@ Two designs come out of the same code with no hand edits. They differ only in th
 | tvws-rf-amp | 0.5 pF | at least 12 dB | `designs/tvws-rf-amp/README.md` |
 | mixer-first-buffer | 1 pF | at least 6 dB | `designs/mixer-first-buffer/README.md` |
 
-`make DESIGN=NAME` builds and signs off one design, and `make test` does every design in `DESIGNS`.
+`make DESIGN=NAME` builds and signs off one design, and `make test` does every design in `DESIGNS`, the designs side by side. The unit tests run on every core (pytest-xdist, `JOBS=N` to hold them to fewer).
 
 ## Tools
 
@@ -26,7 +26,7 @@ The flow needs these tools on PATH, with sky130A under `$PDK_ROOT`:
 | ngspice 45 | schematic runs through `signoff sim` |
 | Magic 8.3, netgen, KLayout | called by `signoff` for DRC, extraction and LVS, Magic also by `broadstep lef` and KLayout's Python module by the guard-ring check and the datasheet |
 | OpenVAF | compiles the Verilog-A model for ngspice |
-| Python 3.11 or newer | the `broadstep` package, installed into `.venv` by the Makefile with numpy, scipy, jinja2, gdstk and matplotlib from PyPI |
+| Python 3.11 or newer | the `broadstep` package, installed into `.venv` by the Makefile with numpy, scipy, jinja2, gdstk, klayout, matplotlib, pytest and pytest-xdist from PyPI, every package at the exact version that `requirements.txt` pins |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`), and such a design is not released.
 
@@ -39,12 +39,12 @@ Each design is one TOML file in `specs/`. Every quantity is a `{value, unit}` pa
 | `supply.vdd` and the `vdd` of every corner | 1.28 to 1.95 V |
 | `temp` of every corner | -40 to 100 C |
 | `process` of every corner | tt, ss, ff, sf or fs |
-| `band.high` | at most 1 GHz, and above `band.low` |
+| `band.high` | at most 1.2 GHz, and above `band.low` |
 | `load.capacitance`, `gain.feedback` | above 0 |
 | `gain.step` | above 0 dB, and inside the step row of the limits |
 | `two_tone.first`, `two_tone.second` and both IM3 products | inside the band |
 
-The supply and temperature range is the span of the kit's own corners for its 1.8 V cells (the sky130_fd_sc_hd Liberty files run from 1.28 to 1.95 V and from -40 to 100 C), and no corner of the kit runs them above 1.95 V. The band ceiling is a tenth of the inverter's fT at its trip point at ss_hot, 10.8 GHz in the device tables for the finger ratio of tvws-rf-amp, rounded down. A feedback amplifier with 12 dB of closed-loop gain and a picofarad-class load loses its flatness well before that. `tests/test_spec.py` reads the Liberty file names and the device tables and fails when either bound no longer follows from them.
+The supply and temperature range is the span of the kit's own corners for its 1.8 V cells (the sky130_fd_sc_hd Liberty files run from 1.28 to 1.95 V and from -40 to 100 C), and no corner of the kit runs them above 1.95 V. The band ceiling is a tenth of the inverter's fT at its trip point at ss_hot, 12.4 GHz in the device tables for the finger ratio of tvws-rf-amp (3 nfet to 6 pfet fingers), rounded down to 100 MHz. A feedback amplifier with 12 dB of closed-loop gain and a picofarad-class load loses its flatness well before that. `tests/test_spec.py` reads the Liberty file names and the device tables and fails when either bound no longer follows from them.
 
 ## Flow
 
@@ -53,6 +53,7 @@ The supply and temperature range is the span of the kit's own corners for its 1.
 | device tables | `make tables` | `build/tables/CORNER/` |
 | table check | `make table-check DESIGN=NAME` | `build/NAME/table-check/report.md` |
 | sizing | `make size DESIGN=NAME` (checks the committed sizing), `make resize DESIGN=NAME` (writes it) | `build/NAME/sizing/`, `designs/NAME/sizing.json` and `sizing.md` |
+| sizing on perturbed tables | `make size-perturbed DESIGN=NAME` | `build/tables-perturbed/`, `build/NAME/sizing-perturbed/` |
 | model check | `make model-check DESIGN=NAME` | `build/NAME/model-check/report.md` |
 | bench check | `make bench-check DESIGN=NAME` | `build/NAME/bench-check/report.md` |
 | schematic and testbenches | `broadstep netlist specs/NAME.toml` | `build/NAME/CELL.spice`, `build/NAME/benches/` |
@@ -72,7 +73,7 @@ The supply and temperature range is the span of the kit's own corners for its 1.
 
 The device tables hold gm/ID, intrinsic gain, current density, fT and the terminal capacitances of nfet_01v8 and pfet_01v8 at the drawn finger width, over L, VGS, VDS and VSB, at every corner of the specification. `broadstep.lookup` interpolates them, inverts gm/ID and gives switch resistances and trip points. The table check runs a separate ngspice deck at the unit's bias at every corner and fails when the tables are off. The design note "Device tables" in `doc/` gives the grid, the conventions and the figures.
 
-The sizing of each design is committed in `designs/NAME/sizing.json` as whole finger counts, one finger width per device type, and resistor sections and lengths. `broadstep size` writes it, with the sizing report `sizing.md` beside it, from the design equations and a scipy optimiser that holds every row of the specification at every corner. `make size` sizes the design again and fails when the committed files differ, and the schematic and the layout are both drawn from the committed file. The model check compares the design equations with ngspice on the schematic at tt and ss_hot for every code. The design note "Design equations and sizing" in `doc/` gives the model, the margins and the figures.
+The sizing of each design is committed in `designs/NAME/sizing.json` as whole finger counts, one finger width per device type, and resistor sections and lengths. `broadstep size` writes it, with the sizing report `sizing.md` beside it, from the design equations and a pattern search over the drawn finger counts and load that holds every row of the specification at every corner. `make size` sizes the design again and fails when the committed files differ, and the schematic and the layout are both drawn from the committed file. The search compares figures only within fixed tolerances, so the last bits of another host's BLAS kernels do not move the sizing. `make size-perturbed DESIGN=NAME` (in `make test`) sizes the design again on device tables scaled by a seeded relative error of 1e-12 and fails when the sizing moves. The model check compares the design equations with ngspice on the schematic at tt and ss_hot for every code. The design note "Design equations and sizing" in `doc/` gives the model, the margins and the figures.
 
 While sizing, `signoff sim signoff/NAME.toml ac --schematic` runs the ac testbench on the schematic at every corner and on the mismatch samples in a few seconds.
 
@@ -80,7 +81,7 @@ Four testbenches serve the rows, and `signoff run` runs each on the RC netlist a
 
 The build runs `broadstep lef` right after the layout, and Magic writes the LEF abstract with every port as a pin on the metal of its label, obstructions over the rest from li1 to met4 and the GDS bounding box as the size. The copy in `views/NAME/` is generated and committed, and sign-off fails when it differs from the one just built, so after a layout change we run `make lef-view DESIGN=NAME` and commit the result.
 
-The guard-ring check reads the layout with KLayout and fails unless the p+ tap (tap under psdm) forms one closed ring that holds every diffusion, poly and resistor shape of the cell, has a licon and a contact up to met1 within 2 um of every point along it, and reaches the `vss` label through its metal. Extraction cannot see a missing ring, so `make test` runs the check on every design after sign-off. The ring draw cuts, narrows or shifts random pieces of the ring's tap in copies of the layout and prints how many the check catches. It is a score, not a gate, and CI does not run it. The check does not judge the ring's width, which is DRC's part, so narrowed rings survive it.
+The guard-ring check reads the layout with KLayout and fails unless the p+ tap (tap under psdm) forms one closed ring that holds every diffusion, poly and resistor shape of the cell, has a licon and a contact up to met1 within 2 um of every point along it, and reaches the `vss` label through its metal. Extraction cannot see a missing ring, so `make test` runs the check on every design after sign-off. The ring draw cuts, narrows or shifts random pieces of the ring's tap in copies of the layout and prints how many the check catches. It is a score, not a gate, and CI does not run it. The check also holds the ring's p+ tap to the kit's minimum tap width, difftap.1 (0.15 um, `diff.width` in the rule table). A stretch narrower than that, including the neck where a shifted piece meets the rest of the ring, is left out of the ring, so the ring counts as open there. A ring that stays closed at 0.15 um or more passes even where its licons overhang the narrowed tap, since that is DRC's part (licon.1 and licon.7), so the draw's narrowings that keep 0.15 um or more still survive the check.
 
 `signoff run` also plants four faults in copies of the project, each a patch in `tests/faults/` that changes the layout only, and each must turn a passing item into a failing one:
 

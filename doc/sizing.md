@@ -50,11 +50,19 @@ Every binding row at every corner, and the Monte Carlo step rows at both vb offs
 | supply_current | 10 % |
 | isolation | 1 dB |
 
-SLSQP starts from a fixed point and maximises the smallest margin over target. Where every target holds, a second SLSQP run lowers the largest flatness at any code and corner while every target still holds, so the stretch row only takes what is left. The finger counts are then rounded. Every floor and ceiling of the relaxed counts is ranked by its smallest margin, the best three get the load solved again (the widest margin, then the flatness), and every row is evaluated again at the drawn point with the resistor lengths on the grid. Both the widest-margin point and the flattened point are rounded, and the winner is the one that holds every target, then the one with the lower flatness.
+The search works on the drawn grid. Finger counts are whole, and the load takes values 0.5 % apart from 0.5 to 20 kOhm a side at tt, each drawn as resistor sections with their length on the 5 nm grid. Every candidate is therefore a drawable sizing, and every row is evaluated at the point that will be drawn.
 
-A specification that no sizing meets ends with an error that names the row, the corner and the best figure reached, and nothing is written. The run is deterministic, with no random start. It takes about 2.5 minutes on one core (`make size` in CI at commit e31e695).
+A candidate is ranked by its margins over target, each capped at 1 and taken smallest first, and then by its largest flatness at any code and corner. Once every target holds, the stretch row takes what is left. Margins closer than 1e-6 of a target and flatness closer than 1e-4 dB count as equal, and on a tie the candidate met first in the search's fixed order stays. The last bits of the model, which move with the host's BLAS kernels, lie far below these tolerances.
 
-For tvws-rf-amp the optimiser holds every target at every corner. The smallest margin is gain_max_698 at ss_hot, exactly its 1 dB target in the model (13.0 dB), and the extracted netlist gave 13.05 dB there (the note "tvws-rf-amp sizing", `signoff run` in CI at commit e31e695). The stretch flatness is 1.8 dB at ss_hot, so it is not met.
+A pattern search starts from a fixed point (unit fingers 3 and 6, switches to `in` 12 and 2, switches to `vb` 4 and 8, 2.4 kOhm). Each poll moves every finger count up and down by its step, and solves the load of each move again with a pattern search on the load grid (steps of 16, 4 and 1 grid points) from the current load. The best move is taken when it beats the current point. Steps start at an eighth of each count's range and halve when no move helps. Once no move of one finger helps, every pair of one-finger moves is polled. The search ends when none helps, or after 400 polls. The candidates of a poll are scored on `--jobs` processes (every core by default), and the result does not depend on their number.
+
+A specification that no sizing meets ends with an error that names the row, the corner and the best figure reached, and nothing is written. There is no random start. `make -j2 resize-tvws-rf-amp resize-mixer-first-buffer` took 95 s of wall time and 9.7 minutes of CPU on 8 cores, about 4.8 minutes of CPU a design.
+
+### Why not SLSQP
+
+Up to commit bfc24a1 the optimiser was SLSQP on relaxed finger counts, rounded afterwards. Its path followed finite-difference gradients of a max-min objective, so the last bits of the model moved it. On device tables scaled by a seeded relative error of 1e-12 (`tests/perturb_tables.py`, seeds 1 to 3), its relaxed widest-margin point of mixer-first-buffer moved by up to half a finger (switch_vb_p 3.06 against 2.58), and the old optimiser wrote two different sizings of mixer-first-buffer from the tables and the three perturbed sets, neither of them the committed one. tvws-rf-amp held. The pattern search wrote the same `sizing.json` and `sizing.md` for both designs from the tables, from the same four perturbed sets (seeds 1 to 3 and the seed of `make size-perturbed`), and with OpenBLAS held to its Prescott kernels (`OPENBLAS_CORETYPE=Prescott`). These were one-process runs of `optimise.size` and `optimise.write` on the work tree of this change.
+
+The pattern search also found flatter sizings than SLSQP did. With the same model the committed SLSQP sizings reached 1.80 dB (tvws-rf-amp) and 1.42 dB (mixer-first-buffer) of flatness at ss_hot, against 1.27 and 1.34 dB now, with every target held.
 
 ## Model check
 

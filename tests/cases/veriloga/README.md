@@ -1,6 +1,6 @@
 # Sign-off run for the Verilog-A tests
 
-These files were cut from a finished sign-off run of tvws-rf-amp on the RC netlist (`signoff run signoff/tvws-rf-amp.toml`, signoff 1.6c, run folder `build/signoff/full-trial`). They keep only what `broadstep veriloga` and the Verilog-A check read:
+These files were cut from a finished sign-off run of tvws-rf-amp on the RC netlist (`signoff run signoff/tvws-rf-amp.toml -j 4`, signoff 1.6c, on the work tree of the resized design, with the run folder copied to `build/signoff/resized/tvws-rf-amp`). They keep only what `broadstep veriloga` and the Verilog-A check read:
 
 - `report.json` holds the run's top-level fields and the spec check's status, with its iip3 item.
 - `spec/values.csv` holds the header and the iip3 rows of the five corners.
