@@ -319,4 +319,4 @@ def trip_point(tables, nfet_width, pfet_width, length):
 
     if not excess(low) < 0 < excess(high):
         raise TableError(f"{tables.header['corner']}: no trip point between {low:g} and {high:g} V")
-    return brentq(excess, low, high, xtol=1e-6)
+    return brentq(excess, low, high, xtol=1e-12)

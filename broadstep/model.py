@@ -189,7 +189,7 @@ def output_point(tables, sized, width, ohms, enabled, vb):
     low, high = tables.nfet.axes["vds"][1], vdd - tables.pfet.axes["vds"][1]
     if not excess(low) < 0 < excess(high):
         raise ModelError(f"{tables.header['corner']}: no DC level of out between {low:g} and {high:g} V")
-    return brentq(excess, low, high, xtol=1e-6)
+    return brentq(excess, low, high, xtol=1e-12)
 
 
 # NETWORK

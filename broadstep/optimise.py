@@ -17,7 +17,7 @@ VARIABLES = FINGERS + LOADS
 START = {"unit_n": 3.0, "unit_p": 6.0, "switch_in_n": 12.0, "switch_in_p": 2.0, "switch_vb_n": 4.0,
          "switch_vb_p": 8.0, "load": 2400.0}  # fingers, and Ohm a side at tt
 BOUNDS = {"unit_n": (1, 12), "unit_p": (1, 24), "switch_in_n": (1, 32), "switch_in_p": (1, 16),
-          "switch_vb_n": (1, 16), "switch_vb_p": (1, 16), "load": (500.0, 20000.0)}
+          "switch_vb_n": (1, 16), "switch_vb_p": (1, 16), "load": (500.0, 9900.0)}
 LOAD_RATIO = 1.005  # between neighbouring loads of the search grid
 
 # DRAWN PARTS THE OPTIMISER DOES NOT MOVE
@@ -144,6 +144,7 @@ class Evaluation:
     figures: dict  # corner: model figures
     rows: dict  # (row, corner): predicted figure
     margins: dict  # (row, corner): (distance, over target) for binding rows
+    search: dict = None  # polls, whether it converged, and the variables that sit on a bound
 
     @property
     def smallest(self):
@@ -308,8 +309,9 @@ def search(spec, corners, layout, jobs=1):
         if score is None:
             raise SizingFailed(f"the model can't be solved at the search's start, {START}")
         steps = [max(1, (BOUNDS[name][1] - BOUNDS[name][0]) // STEP_SHARE) for name in FINGERS]
-        paired = False
-        for _ in range(ROUNDS):
+        paired, polls, converged = False, 0, False
+        while polls < ROUNDS:
+            polls += 1
             candidates = finger_pairs(fingers) if paired else finger_moves(fingers, steps)
             coarse = any(step > 1 for step in steps)
             load_steps = LOAD_STEPS if coarse else LOAD_STEPS[LOAD_STEPS.index(LOAD_FINE):]
@@ -324,13 +326,24 @@ def search(spec, corners, layout, jobs=1):
             elif not paired:
                 paired = True
             else:
+                converged = True
                 break
     finally:
         if pool:
             pool.shutdown()
         _TASK = None
         _SCORES.clear()
-    return fingers, load
+    return fingers, load, {"polls": polls, "converged": converged, "bounds": on_bounds(fingers, load)}
+
+
+def on_bounds(fingers, load):
+    """Each search variable at the low or high end of its range, as (name, end)."""
+    found = []
+    for name, value in list(zip(FINGERS, fingers)) + [("load", load)]:
+        low, high = load_range() if name == "load" else BOUNDS[name]
+        if value in (low, high):
+            found.append((name, "lowest" if value == low else "highest"))
+    return found
 
 
 def load_corners(spec, tables_folder):
@@ -344,8 +357,9 @@ def load_corners(spec, tables_folder):
 
 def size(spec, corners, layout, jobs=1):
     """The sized block and its evaluation at every corner, or SizingFailed naming the row that can't be met."""
-    fingers, load = search(spec, corners, layout, jobs)
+    fingers, load, searched = search(spec, corners, layout, jobs)
     evaluation = evaluate(spec, corners, drawn(spec, corners["tt"], fingers, load), layout, full=True)
+    evaluation.search = searched
     (row, corner), (distance, share) = evaluation.smallest
     if distance < 0:
         value, unit = shown(row, evaluation.rows[(row, corner)])
@@ -479,6 +493,9 @@ def report(spec, evaluation, layout, narrowed, shorter, device):
         lines.append(f"| {name} | {100 * target:g} % |" if relative else f"| {name} | {target:g} dB |")
     lines.append("")
 
+    # SEARCH
+    lines += ["## Search", ""] + search_lines(evaluation.search, sized) + [""]
+
     # ROWS
     names = list(dict.fromkeys(row for row, where in evaluation.rows if where in corners))
     lines += ["## Predicted rows", "", "| row | limit | " + " | ".join(corners) + " | smallest margin |",
@@ -579,6 +596,30 @@ def report(spec, evaluation, layout, narrowed, shorter, device):
 
 
 REFERENCE_MHZ = model.REFERENCE / 1e6
+
+
+def search_lines(searched, sized):
+    """How the pattern search ended, and which variables it left at an end of their range."""
+    if searched is None:
+        raise SizingFailed("the evaluation holds no record of its search, so the report can't say how it ended")
+    if searched["converged"]:
+        lines = [f"The pattern search from its fixed start ended after {searched['polls']} polls, when no move beat the "
+                 f"point reached."]
+    else:
+        lines = [f"The pattern search stopped at its limit of {searched['polls']} polls while moves still beat the "
+                 f"point reached, so this sizing is not a local optimum of the search."]
+    if not searched["bounds"]:
+        return lines + ["No variable sits at an end of its range."]
+    shown_bounds = []
+    for name, end in searched["bounds"]:
+        if name == "load":
+            value = f"{sized.resistors['load_up'].sections} sections of {sized.resistors['load_up'].length:g} um a side"
+        else:
+            count = sized.devices[name].fingers
+            value = f"{count} finger" + ("s" if count > 1 else "")
+        shown_bounds.append(f"{name} at its {end} ({value})")
+    return lines + ["These variables sit at an end of their range, where the search could not go further: " +
+                    ", ".join(shown_bounds) + "."]
 
 
 def write(spec, evaluation, layout, corners, folder):

@@ -9,8 +9,8 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 # sky130_fd_sc_hd Liberty files), and the specification reader holds every supply and temperature to that range.
 SUPPLY_RANGE = (1.28, 1.95)  # V
 TEMPERATURE_RANGE = (-40.0, 100.0)  # C
-# A tenth of the inverter's fT at its trip point at ss_hot (10.8 GHz in the device tables), rounded down.
-BAND_CEILING = 1.2e9  # Hz
+# A tenth of the inverter's fT at its trip point at ss_hot (12.4 GHz in the device tables), rounded down to a whole GHz.
+BAND_CEILING = 1e9  # Hz
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"

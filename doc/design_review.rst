@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it and reported faults that they could show. A second review of the plan added two cases (R1 and R2 below), the extractions of the layout added three (E1 to E3), the first run of the optimiser added one (S1), and the review of the testbench change after the first extractions added five (B1 to B5). Each finding keeps its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it and reported faults that they could show. A second review of the plan added two cases (R1 and R2 below), the extractions of the layout added three (E1 to E3), the first run of the optimiser added one (S1), the review of the testbench change after the first extractions added five (B1 to B5), and the review of the sizing search that replaced SLSQP added five (P1 to P5). Each finding keeps its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,28 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - medium
      - The tone testbench runs at 150 ps (about 5 minutes of CPU a corner). One design's sign-off adds at most 20 minutes of wall time to CI on 8 cores, and the design note "Testbenches" gives the CPU time of every testbench.
      - The CI run of commit d9c7a8e (``make test`` in 900 s on 8 cores, the spec check in 418 s), and ``make bench-cost`` at commit 17aca91 (design note "Testbenches", cost).
+   * - P1
+     - The search ends on the ends of its ranges. mixer-first-buffer stops with its load at the lowest point of the grid (500 Ohm a side) and both designs with switch_in_n at 32 fingers. With the load grid from 300 Ohm and switch_in_n up to 64, the search ended at units of 3 and 4 fingers, switch_in_n 64 and 440 Ohm, with 1.161 dB of flatness against 1.342 dB, every target held. For tvws-rf-amp every switch_in_n from 33 to 64 gave a flatter point (1.174 dB at 64 against 1.268 dB). The sizing report did not say that a variable sat on a bound.
+     - medium
+     - The sizing report names every variable left at an end of its range. The bounds stay, because flatness is a stretch row and a wider switch adds to Cin and area. We have not weighed that trade, and the design note "Design equations and sizing" says so.
+     - ``tests/test_optimise.py`` (variables on a bound are named, one step inside are not), the section "Search" of each committed sizing report.
+   * - P2
+     - The search is local. Started from the old SLSQP sizing (units of 2 and 8 fingers, switches 32 and 9, 6 and 13, 1346 Ohm), it ends after 28 polls at units of 2 and 10 fingers with 1.588 dB of flatness, against 1.268 dB from the fixed start.
+     - medium
+     - None made. The start is fixed, so the result does not depend on the host, and every binding row holds its target at the point reached. Only the stretch flatness would gain from more starts, and each start costs about 4 minutes of CPU, twice for each design in ``make test``.
+     - ``make size-perturbed`` and ``make size`` in CI, which hold the committed sizing.
+   * - P3
+     - The DC level of ``out`` and the replica's trip point were solved with brentq to 1e-6 V. With 1e-12 V the scores moved by up to 3.4e-5 of a target, 34 times the search's tolerance, so the tolerance argument rested on the DC point using no BLAS.
+     - low
+     - Both are solved to 1e-12 V. The committed sizings stayed the same, and one figure of the mixer-first-buffer report moved in its last printed digit.
+     - ``make size`` and ``make size-perturbed`` in CI.
+   * - P4
+     - The top fifth of the load grid (9.92 to 20 kOhm) can't be drawn with one section of at most 20 um, so its candidates scored nothing.
+     - low
+     - The load grid ends at 9.9 kOhm.
+     - ``tests/test_optimise.py`` draws both ends of the load grid.
+   * - P5
+     - A search that runs out of polls returned its point with no word of it.
+     - low
+     - The sizing report says after how many polls the search ended and whether it stopped at its limit (400 polls, against 21 and 22 for the committed sizings).
+     - ``tests/test_optimise.py`` (the report lines of a converged and a stopped search, and a search held to two polls).

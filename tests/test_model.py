@@ -159,8 +159,8 @@ def test_model_check_passes_on_the_committed_sizing(tools, tmp_path):
         strict=True, reason="the committed sizing's disabled units add less than the check's 20 % to the code 0 "
                             "noise at 470 MHz, so the dropped term is caught at 698 MHz only")),
     ("model_step_sign.patch", {"step1_470_db", "step2_698_db", "step3_470_db"}),
-    # Cin of the committed sizing is mostly switch capacitance and its Miller term is about 6 % of it, inside the
-    # 20 % limit, so the bug is caught by the reverse isolation, whose main path is Cgd.
+    # The Miller term of the committed sizing is about 10 % of its code 3 Cin, inside the 20 % limit, so the bug is
+    # caught by the reverse isolation, whose main path is Cgd.
     ("model_cgd_out_of_cin.patch", {"iso_c3_698_db"}),
 ])
 def test_planted_model_bug_fails_the_check(tools, tmp_path, patch, expected):

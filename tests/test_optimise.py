@@ -172,12 +172,46 @@ def test_finger_moves_stay_inside_the_bounds():
     assert pairs and all(sum(move) == sum(lowest) + 2 for move in pairs)
 
 
+@pytest.mark.parametrize("fingers, load, expected", [
+    ((1, 24, 2, 15, 2, 2), 5, [("unit_n", "lowest"), ("unit_p", "highest")]),
+    ((2, 23, 32, 2, 16, 2), 0, [("switch_in_n", "highest"), ("switch_vb_n", "highest"), ("load", "lowest")]),
+    ((2, 23, 2, 2, 2, 1), optimise.load_range()[1], [("switch_vb_p", "lowest"), ("load", "highest")]),
+    ((2, 23, 31, 15, 15, 2), optimise.load_range()[1] - 1, []),
+])
+def test_variables_on_a_bound_are_named_and_those_one_step_inside_are_not(fingers, load, expected):
+    assert optimise.on_bounds(fingers, load) == expected
+
+
+def test_search_lines_say_how_the_search_ended(specification, corners):
+    sized = optimise.drawn(specification, corners["tt"], (3, 6, 32, 1, 1, 1), 0)
+    ended = optimise.search_lines({"polls": 21, "converged": True, "bounds": []}, sized)
+    assert ended == ["The pattern search from its fixed start ended after 21 polls, when no move beat the point "
+                     "reached.", "No variable sits at an end of its range."]
+    stopped = optimise.search_lines({"polls": 2, "converged": False,
+                                     "bounds": [("switch_in_n", "highest"), ("load", "lowest")]}, sized)
+    assert "stopped at its limit of 2 polls" in stopped[0] and "not a local optimum" in stopped[0]
+    assert stopped[1].endswith("switch_in_n at its highest (32 fingers), load at its lowest (3 sections of "
+                               f"{sized.resistors['load_up'].length:g} um a side).")
+    one = optimise.search_lines({"polls": 5, "converged": True, "bounds": [("switch_vb_p", "lowest")]}, sized)
+    assert one[1].endswith("switch_vb_p at its lowest (1 finger).")
+    with pytest.raises(optimise.SizingFailed, match="no record of its search"):
+        optimise.search_lines(None, sized)
+
+
+def test_top_of_the_load_grid_can_be_drawn(specification, corners):
+    low, high = optimise.load_range()
+    for index in (low, high):
+        sized = optimise.drawn(specification, corners["tt"], (3, 6, 12, 2, 4, 8), index)
+        assert optimise.RESISTOR_LENGTH[0] <= sized.resistors["load_up"].length <= optimise.RESISTOR_LENGTH[1]
+
+
 # THE OPTIMISER
 def test_optimiser_gives_the_same_sizing_twice_and_on_any_number_of_processes(specification, corners, monkeypatch):
     monkeypatch.setattr(optimise, "ROUNDS", 2)
-    first = optimise.sizing_text(specification, optimise.size(specification, corners, model.LAYOUT).sized)
-    second = optimise.sizing_text(specification, optimise.size(specification, corners, model.LAYOUT, jobs=2).sized)
-    assert first == second
+    first = optimise.size(specification, corners, model.LAYOUT)
+    second = optimise.size(specification, corners, model.LAYOUT, jobs=2)
+    assert optimise.sizing_text(specification, first.sized) == optimise.sizing_text(specification, second.sized)
+    assert first.search == second.search and first.search["polls"] == 2 and not first.search["converged"]
 
 
 def test_infeasible_specification_names_its_row_and_writes_nothing(monkeypatch, tmp_path, capsys):

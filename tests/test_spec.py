@@ -154,7 +154,7 @@ IMPOSSIBLE = {
     "tones above the band": (tones(1673, 1675.6), "two_tone: 'first' is 1673 MHz, and must lie within the band, "
                                                   "470 to 698 MHz"),
     "band in GHz": (broken(BAND, BAND.replace("MHz", "GHz")),
-                    "band: 'high' is 698 GHz, and must lie at most 1.2 GHz"),
+                    "band: 'high' is 698 GHz, and must lie at most 1 GHz"),
 }
 
 
@@ -186,8 +186,8 @@ def test_impossible_value_is_refused(name):
     (broken('step = {value = 6, unit = "dB"}', 'step = {value = 7.01, unit = "dB"}'),
      "gain: 'step' is 7.01 dB, and must lie within 5 to 7 dB, the step row of the limits"),
     (broken('step = {value = 6, unit = "dB"}', 'step = {value = 4.99, unit = "dB"}'), "'step' is 4.99 dB"),
-    (broken(BAND, BAND.replace("698", "1200")), None),
-    (broken(BAND, BAND.replace("698", "1200.01")), "band: 'high' is 1200.01 MHz, and must lie at most 1200 MHz"),
+    (broken(BAND, BAND.replace("698", "1000")), None),
+    (broken(BAND, BAND.replace("698", "1000.01")), "band: 'high' is 1000.01 MHz, and must lie at most 1000 MHz"),
     (tones(697, 697.5), None),
     (tones(697, 697.6), "the upper IM3 product (2 x second - first) is 698.2 MHz, and must lie within the band"),
     (tones(470.5, 471), None),
@@ -196,7 +196,7 @@ def test_impossible_value_is_refused(name):
     (tones(697, 698.1), "'second' is 698.1 MHz, and must lie within the band"),
 ], ids=["vdd 1.95", "vdd 1.951", "vdd 1.28", "vdd 1.279", "vdd 1280 mV", "corner vdd 1.279", "corner vdd 1.951",
         "temp 100.1", "temp -40.1", "load 1 aF", "load 0", "feedback 1 mOhm", "feedback 0", "step -6",
-        "step 7", "step 7.01", "step 4.99", "high 1.2 GHz", "high 1200.01 MHz", "upper IM3 at the edge",
+        "step 7", "step 7.01", "step 4.99", "high 1 GHz", "high 1000.01 MHz", "upper IM3 at the edge",
         "upper IM3 outside", "lower IM3 inside", "lower IM3 outside", "first outside", "second outside"])
 def test_bound_just_inside_and_outside(text, message):
     if message is None:
@@ -241,7 +241,7 @@ def test_band_ceiling_is_a_tenth_of_the_inverter_ft():
               for kind, width, gate in (("nfet", nfet, volts), ("pfet", pfet, tables.vdd - volts)))
     ft = gm / (2 * math.pi * cgg)
     assert 12e9 < ft < 13e9
-    assert pdk.BAND_CEILING == pytest.approx(math.floor(ft / 10 / 1e8) * 1e8)
+    assert pdk.BAND_CEILING == pytest.approx(math.floor(ft / 10 / 1e9) * 1e9)
 
 
 @pytest.mark.parametrize("name", IMPOSSIBLE)

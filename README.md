@@ -39,12 +39,12 @@ Each design is one TOML file in `specs/`. Every quantity is a `{value, unit}` pa
 | `supply.vdd` and the `vdd` of every corner | 1.28 to 1.95 V |
 | `temp` of every corner | -40 to 100 C |
 | `process` of every corner | tt, ss, ff, sf or fs |
-| `band.high` | at most 1.2 GHz, and above `band.low` |
+| `band.high` | at most 1 GHz, and above `band.low` |
 | `load.capacitance`, `gain.feedback` | above 0 |
 | `gain.step` | above 0 dB, and inside the step row of the limits |
 | `two_tone.first`, `two_tone.second` and both IM3 products | inside the band |
 
-The supply and temperature range is the span of the kit's own corners for its 1.8 V cells (the sky130_fd_sc_hd Liberty files run from 1.28 to 1.95 V and from -40 to 100 C), and no corner of the kit runs them above 1.95 V. The band ceiling is a tenth of the inverter's fT at its trip point at ss_hot, 12.4 GHz in the device tables for the finger ratio of tvws-rf-amp (3 nfet to 6 pfet fingers), rounded down to 100 MHz. A feedback amplifier with 12 dB of closed-loop gain and a picofarad-class load loses its flatness well before that. `tests/test_spec.py` reads the Liberty file names and the device tables and fails when either bound no longer follows from them.
+The supply and temperature range is the span of the kit's own corners for its 1.8 V cells (the sky130_fd_sc_hd Liberty files run from 1.28 to 1.95 V and from -40 to 100 C), and no corner of the kit runs them above 1.95 V. The band ceiling is a tenth of the inverter's fT at its trip point at ss_hot, 12.4 GHz in the device tables for the finger ratio of tvws-rf-amp (3 nfet to 6 pfet fingers), rounded down to a whole GHz. A feedback amplifier with 12 dB of closed-loop gain and a picofarad-class load loses its flatness well before that. `tests/test_spec.py` reads the Liberty file names and the device tables and fails when either bound no longer follows from them.
 
 ## Flow
 
@@ -107,22 +107,22 @@ The Verilog-A model in `views/NAME/CELL.va` stands in for the amplifier in syste
 
 A cubic term puts the IIP3 of the tone testbench at the run's iip3 of code 3. Its source amplitude A follows A^2 = 2 x 50 Ohm x 10^((IIP3 - 30)/10), as in the tone plan, and the other codes take the same input-referred term. `in` is held at its level through the feedback resistor over one plus the gain, in place of the self-bias. The model has no path from `out` back to `in`, so the iso testbench has nothing to measure on it, and the real part of its input admittance is an estimate that no testbench reads.
 
-The Verilog-A check (`broadstep va-check specs/NAME.toml`) runs the ac, noise and tone testbenches, as rendered, on the compiled model at tt and compares them with the transistor figures of the same run. Gain must agree within 0.3 dB at every code at both band edges, noise within 10 % at codes 0 and 3, IIP3 within 1 dB and the supply current within 5 %. `make test` writes the model from the sign-off run of each design and runs the check on it and on the committed copy, so a stale committed model fails. Two extractions of one layout differ in the last digits of their figures, and some fitted values of the model move by up to 10 % with them, so the committed copy can't equal the rebuilt one byte for byte. On the sign-off run that the committed model was made from (`signoff run signoff/tvws-rf-amp.toml -j 4 --out build/signoff/full-trial`, on the design of commit 1c78dc2), at tt, each cell gives the transistors and then the model:
+The Verilog-A check (`broadstep va-check specs/NAME.toml`) runs the ac, noise and tone testbenches, as rendered, on the compiled model at tt and compares them with the transistor figures of the same run. Gain must agree within 0.3 dB at every code at both band edges, noise within 10 % at codes 0 and 3, IIP3 within 1 dB and the supply current within 5 %. `make test` writes the model from the sign-off run of each design and runs the check on it and on the committed copy, so a stale committed model fails. Two extractions of one layout differ in the last digits of their figures, and some fitted values of the model move by up to 10 % with them, so the committed copy can't equal the rebuilt one byte for byte. On the sign-off run that the committed model was made from (`signoff run signoff/tvws-rf-amp.toml -j 4` on the work tree that became commit 5afc45b, run folder `build/signoff/resized/tvws-rf-amp`), at tt, each cell gives the transistors and then the model:
 
 | code | gain at 470 MHz (dB) | gain at 698 MHz (dB) | noise at 470 MHz (nV/rtHz) | noise at 698 MHz (nV/rtHz) | supply current (mA) |
 |---|---|---|---|---|---|
-| 0 | -1.29113, -1.29112 | -2.01569, -2.01568 | 10.1158, 10.1170 | 9.41172, 9.41281 | 3.23634, 3.23634 |
-| 1 | 4.73238, 4.73237 | 3.97951, 3.97950 | 4.97222, 4.97297 (not judged) | 4.67002, 4.67072 (not judged) | 3.23425, 3.23425 |
-| 2 | 10.8247, 10.8247 | 10.0435, 10.0435 | 2.36947, 2.36999 (not judged) | 2.26240, 2.26288 (not judged) | 3.23250, 3.23250 |
-| 3 | 17.0309, 17.0309 | 16.2145, 16.2145 | 1.06419, 1.06457 | 1.03924, 1.03960 | 3.23130, 3.23130 |
+| 0 | -1.90593, -1.90591 | -2.54681, -2.5468 | 12.2065, 12.2078 | 10.6359, 10.637 | 3.59351, 3.59351 |
+| 1 | 4.12279, 4.1228 | 3.40709, 3.4071 | 5.94695, 5.94772 (not judged) | 5.27327, 5.27395 (not judged) | 3.5925, 3.5925 |
+| 2 | 10.3336, 10.3336 | 9.582, 9.58199 | 2.72836, 2.72886 (not judged) | 2.48348, 2.48393 (not judged) | 3.59168, 3.59168 |
+| 3 | 16.862, 16.862 | 16.1359, 16.1359 | 1.02335, 1.02366 | 0.996399, 0.996693 | 3.59111, 3.59111 |
 
-IIP3 at code 3 reads 4.73 dBm for the transistors and 4.38 dBm for the model, 0.35 dB apart. A copy of the rendered tone testbench at a 10 ps step, run once and not kept, gave the model 4.71 dBm, so the difference is the error of the 150 ps step on the model, not of the fit. The noise of the model lies 0.01 to 0.04 % high, because the noise figures are referred to the source through the 10 nF block and the model takes them as the noise at `in`. The check took 2.1 s of wall time and 3.7 s of CPU while a CI run shared the machine (a load average of about 2 on 8 cores). Its three ngspice runs took 0.1 s of that, and the rest is Python starting up and importing the package.
+IIP3 at code 3 reads 4.31 dBm for the transistors and 4.00 dBm for the model, 0.31 dB apart. A copy of the rendered tone testbench at a 10 ps step, run once and not kept, gave the model 4.29 dBm, so the difference is the error of the 150 ps step on the model, not of the fit. The noise of the model lies 0.01 to 0.03 % high, because the noise figures are referred to the source through the 10 nF block and the model takes them as the noise at `in`. On the earlier model of commit 1c78dc2 the check took 2.1 s of wall time and 3.7 s of CPU while a CI run shared the machine (a load average of about 2 on 8 cores). Its three ngspice runs took 0.1 s of that, and the rest is Python starting up and importing the package.
 
 The datasheet in `views/NAME/datasheet.md` is generated and committed like the other views, and `make datasheet DESIGN=NAME` writes it after a sign-off run. The target extracts the layout of the last build with `signoff extract`, runs the sweep and then `broadstep datasheet specs/NAME.toml`. The datasheet is made from the specification, the committed sizing, the sign-off run (`report.json`, `spec/values.csv` and the run logs of the ac, noise and iso testbenches) and the sweep. It gives the ports, every row of the spec check with its limit, worst figure, corner and margin, the figures of every code at every corner, the spread of the steps over the mismatch samples, the area and supply current, the swept figures, and the rows that have no value. It names the commit and the run it was made from. `broadstep datasheet` stops with one line when the run lacks a row, a section or a log, when a line of `values.csv` can't be read, or when the report and the values disagree on a worst figure, a limit or a verdict. The plots are SVG files from matplotlib with a fixed hash salt and no date, and the layout is a PNG drawn by KLayout's LayoutView with the kit's layer colours, so two writes from the same inputs give the same bytes.
 
 The sweep (`broadstep sweep specs/NAME.toml`, `--netlist` for another RC netlist) has testbenches of its own that drive `in` as the ac testbench does. At tt, ss_hot and ff_cold it gives the gain of every code from 300 MHz to 1 GHz and Cin of every code over the band from one ac analysis, and the input-referred noise of codes 0 and 3 over the band, on a 2 MHz grid that holds both band edges. Each corner has an ac run and a noise run in folders of their own under `build/NAME/sweep/CORNER/`, one thread each, and the six run at once. The figures go to `build/NAME/sweep/CORNER.csv`, and `sweep.json` names the netlist with its sha256 and gives the CPU time of each run. The sweep leaves out sf and fs, the noise of codes 1 and 2, the isolation and the IIP3, which only the sign-off run gives.
 
-The committed datasheet of tvws-rf-amp was made from the clean-clone CI run of commit 38231ad, copied into `build/signoff/ci-38231ad/tvws-rf-amp` (`make datasheet RUN=build/signoff/ci-38231ad/tvws-rf-amp`, signoff 1.6c), with the sweep on a new extraction of the same layout. At the band edges the swept gain lies within 0.00004 dB of that run's ac testbench. Another extraction came within 0.0038 dB, because two extractions of one layout differ in the last digits. The datasheet of mixer-first-buffer was made from that design's sign-off run on the work tree of commit bdcbed2. With no other job on the 8 cores, `make datasheet` took 60 s of wall time and 222 s of CPU. Of that, the six runs of the sweep took 44 s of wall time and 203 s of CPU, `signoff extract` about 13 s and `broadstep datasheet` 2.7 s of wall time. `tests/test_datasheet.py` runs the generator on a cut of the same run and of the earlier sweep (`tests/cases/datasheet/`) and runs the sweep on the schematic against the ac and noise testbenches at tt.
+The committed datasheets of both designs were made from their sign-off runs on the work tree that became commit 5afc45b, copied into `build/signoff/resized/NAME` (`make datasheet DESIGN=NAME RUN=build/signoff/resized/NAME`, signoff 1.6c), with the sweep on a new extraction of the same layout. At the band edges the swept gain of tvws-rf-amp lies within 0.0084 dB of that run's ac testbench, because two extractions of one layout differ in the last digits. On the earlier datasheet of mixer-first-buffer (commit bdcbed2), with no other job on the 8 cores, `make datasheet` took 60 s of wall time and 222 s of CPU. Of that, the six runs of the sweep took 44 s of wall time and 203 s of CPU, `signoff extract` about 13 s and `broadstep datasheet` 2.7 s of wall time. `tests/test_datasheet.py` runs the generator on a cut of the same run and of the earlier sweep (`tests/cases/datasheet/`) and runs the sweep on the schematic against the ac and noise testbenches at tt.
 
 ## Folders
 

@@ -92,9 +92,11 @@ The CI run of commit d9c7a8e (`.ci/run` with an empty HOME in a clean clone) too
 
 pytest and the spec check are from the CI log. The other steps were timed by running their make targets again in the same clone. By the times of its run folders, the 45 runs of the ac, noise and iso testbenches ended about 1.5 min into the spec check, and the five tone runs took the rest, because signoff started them last.
 
-With two designs, `make test` runs the checks, the sizing, the build and the sign-off of each design one after the other. The sign-off of mixer-first-buffer on the work tree ahead of the commit that added it (`signoff run signoff/mixer-first-buffer.toml -j 4`, with another CI run on the machine) took 16.6 min: spec 882 s and faults 117 s. Its testbenches are the same decks on a netlist of about the same size, so its CPU a run is close to the table above. In the CI run of commit e9ee320 (tvws-rf-amp alone, 1,247 s for `make test`) the spec check took about 460 s and the faults 115 s. Its sizing takes about 2 min, because the optimiser runs again in `make size`. The CI run of commit 9919a75 (`.ci/run` with an empty HOME in a clean clone, both designs) took 1,804 s for `make test` on 8 cores. Its spec checks took 406 s (tvws-rf-amp) and 408 s (mixer-first-buffer) and its faults 105 s and 112 s, so the second design added about 10 min, inside the 45 min at which the two sign-offs would run in parallel.
+Up to commit bfc24a1, `make test` ran the checks, the sizing, the build and the sign-off of each design one after the other. The CI run of commit 9919a75 (`.ci/run` with an empty HOME in a clean clone, both designs) took 1,804 s for `make test` on 8 cores. Its spec checks took 406 s (tvws-rf-amp) and 408 s (mixer-first-buffer) and its faults 105 s and 112 s. The unit tests took 534 s on one thread.
 
-One design thus adds about 9.5 min to CI on 8 cores (its own checks, sizing, layout and sign-off), inside the 20 min allowed. On two cores the job would need at least its 50 min of CPU over two, about 25 min, and a second design would add about 20 min more (the 34 min of CPU of its sign-off, with its sizing), so two designs would take about 45 of the 60 min. This is an estimate from the CPU times, not a run on two cores.
+Since commit 5afc45b the unit tests run on every core (pytest-xdist, one file to a worker), and then the designs are checked side by side, each on its own steps in order. Each design is now sized twice, once by `make size` and once on perturbed tables, and a sizing takes 4 to 7 min of CPU (design note "Design equations and sizing"). The CI run of commit 5afc45b (`.ci/run` with an empty HOME in a clean clone, while a sizing study used about 3 more cores of the machine) took 1,161 s for `make test`, which is nearly all of the job (19.4 min), and 99 min of CPU. Its unit tests took 136 s, its spec checks 600 s (tvws-rf-amp) and 592 s (mixer-first-buffer) and its faults 94 s and 84 s, each while the other design's checks ran.
+
+On two cores the 99 min of CPU would take at least 50 min, close to the 60 min of CI. This is an estimate from the CPU time, not a run on two cores.
 
 ## Bench check
 

@@ -50,13 +50,13 @@ Every binding row at every corner, and the Monte Carlo step rows at both vb offs
 | supply_current | 10 % |
 | isolation | 1 dB |
 
-The search works on the drawn grid. Finger counts are whole, and the load takes values 0.5 % apart from 0.5 to 20 kOhm a side at tt, each drawn as resistor sections with their length on the 5 nm grid. Every candidate is therefore a drawable sizing, and every row is evaluated at the point that will be drawn.
+The search works on the drawn grid. Finger counts are whole, and the load takes values 0.5 % apart from 0.5 to 9.9 kOhm a side at tt, each drawn as resistor sections with their length on the 5 nm grid. 9.9 kOhm is about one section of the longest body, 20 um. Every candidate is therefore a drawable sizing, and every row is evaluated at the point that will be drawn.
 
-A candidate is ranked by its margins over target, each capped at 1 and taken smallest first, and then by its largest flatness at any code and corner. Once every target holds, the stretch row takes what is left. Margins closer than 1e-6 of a target and flatness closer than 1e-4 dB count as equal, and on a tie the candidate met first in the search's fixed order stays. The last bits of the model, which move with the host's BLAS kernels, lie far below these tolerances.
+A candidate is ranked by its margins over target, each capped at 1 and taken smallest first, and then by its largest flatness at any code and corner. Once every target holds, the stretch row takes what is left. Margins closer than 1e-6 of a target and flatness closer than 1e-4 dB count as equal, and on a tie the candidate met first in the search's fixed order stays. The DC level of `out` and the replica's trip point are solved to 1e-12 V, so the model moves smoothly with its inputs. The last bits of the model, which move with the host's BLAS kernels, then lie far below these tolerances. In the review of this change, OpenBLAS's Prescott kernels moved the scores by at most 2.5e-14 of a target and tables perturbed by 1e-12 by at most 3.9e-11, while the closest comparison of a search sat 5.1e-7 of a target and 1.5e-6 dB from a tolerance (design review, row P3).
 
 A pattern search starts from a fixed point (unit fingers 3 and 6, switches to `in` 12 and 2, switches to `vb` 4 and 8, 2.4 kOhm). Each poll moves every finger count up and down by its step, and solves the load of each move again with a pattern search on the load grid (steps of 16, 4 and 1 grid points) from the current load. The best move is taken when it beats the current point. Steps start at an eighth of each count's range and halve when no move helps. Once no move of one finger helps, every pair of one-finger moves is polled. The search ends when none helps, or after 400 polls. The candidates of a poll are scored on `--jobs` processes (every core by default), and the result does not depend on their number.
 
-A specification that no sizing meets ends with an error that names the row, the corner and the best figure reached, and nothing is written. There is no random start. `make -j2 resize-tvws-rf-amp resize-mixer-first-buffer` took 95 s of wall time and 9.7 minutes of CPU on 8 cores, about 4.8 minutes of CPU a design.
+The sizing report says how many polls the search took, whether it stopped at its limit, and which variables it left at an end of their range. Both committed sizings end with switch_in_n at 32 fingers, and mixer-first-buffer's load at 500 Ohm a side. A search with those bounds widened found flatter points for both designs (design review, row P1), but flatness is a stretch row, and a wider switch adds to Cin and to the area. We kept the bounds and have not weighed that trade. A specification that no sizing meets ends with an error that names the row, the corner and the best figure reached, and nothing is written. There is no random start. `make -j2 resize-tvws-rf-amp resize-mixer-first-buffer` took 95 s of wall time and 9.7 minutes of CPU on 8 cores, about 4.8 minutes of CPU a design.
 
 ### Why not SLSQP
 
@@ -78,4 +78,4 @@ The pattern search also found flatter sizings than SLSQP did. With the same mode
 | reverse isolation | .ac on a second copy driven from `out` | 2 dB |
 | bandwidth | .ac sweep, 50 points a decade | 20 % |
 
-For the committed sizing every one of the 92 figures passes (`broadstep model-check specs/tvws-rf-amp.toml` at commit e31e695). The furthest were the noise at code 0 (6 % high at ss_hot and 698 MHz, where the noise table, read at 470 MHz only, is least exact), Cin (3 %), the bandwidth (2 %), the gain and the isolation (0.09 dB) and the steps (0.01 dB). Three planted bugs in tests/faults/ must fail it: the disabled units' noise left out (caught on the code 0 noise), the step sign swapped (caught on every step), and the units' Cgd left out. The last is caught on the reverse isolation, not on Cin. The committed sizing's switches hold most of Cin, and its Miller term is about 6 % of it, inside the 20 % limit.
+For the committed sizing every one of the 92 figures passes (`broadstep model-check specs/tvws-rf-amp.toml` at commit 5afc45b). The furthest were the noise at code 0 (6.3 % high at tt and 698 MHz, where the noise table, read at 470 MHz only, is least exact), Cin (2.7 %), the bandwidth (1.4 %), the isolation (0.10 dB), the gain (0.04 dB) and the steps (0.02 dB). Three planted bugs in tests/faults/ must fail it: the disabled units' noise left out, the step sign swapped (caught on every step), and the units' Cgd left out. The first is caught on the code 0 noise at 698 MHz only. At 470 MHz the dropped term stays inside the check's 20 %, and `tests/test_model.py` lists that as a miss. The Cgd bug is caught on the reverse isolation, the bandwidth and the code 0 gain, not on Cin. The committed sizing's Miller term is about 10 % of its code 3 Cin at tt, inside the 20 % limit.

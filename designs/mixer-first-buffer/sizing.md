@@ -34,6 +34,11 @@ Every binding row holds its target margin at every corner.
 | supply_current | 10 % |
 | isolation | 1 dB |
 
+## Search
+
+The pattern search from its fixed start ended after 22 polls, when no move beat the point reached.
+These variables sit at an end of their range, where the search could not go further: switch_in_n at its highest (32 fingers), switch_in_p at its lowest (1 finger), switch_vb_n at its lowest (1 finger), switch_vb_p at its lowest (1 finger), load at its lowest (3 sections of 2.07 um a side).
+
 ## Predicted rows
 
 | row | limit | tt | ss_hot | ff_cold | sf | fs | smallest margin |
@@ -75,7 +80,7 @@ The Monte Carlo rows are predicted at tt with vb 11.6 mV below and above the rep
 |---|---|---|---|---|
 | step1_470_mc | at least 5 and at most 7 dB | 5.83 | 6.42 | 0.58 |
 | step1_698_mc | at least 5 and at most 7 dB | 5.82 | 6.38 | 0.62 |
-| step2_470_mc | at least 5 and at most 7 dB | 5.84 | 6.42 | 0.58 |
+| step2_470_mc | at least 5 and at most 7 dB | 5.84 | 6.43 | 0.57 |
 | step2_698_mc | at least 5 and at most 7 dB | 5.83 | 6.41 | 0.59 |
 | step3_470_mc | at least 5 and at most 7 dB | 5.96 | 6.40 | 0.60 |
 | step3_698_mc | at least 5 and at most 7 dB | 5.99 | 6.43 | 0.57 |

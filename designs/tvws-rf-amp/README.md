@@ -2,31 +2,101 @@
 
 `sizing.json` and the sizing report `sizing.md` are written by `broadstep size specs/tvws-rf-amp.toml` (`make resize`), and `make size` in CI fails when they differ from what the optimiser writes. The report gives the predicted figure of every row at every corner, the margins that hold and the predicted figures of the planted layout faults. The design note "Design equations and sizing" describes the model and the optimiser.
 
+## Sizing
+
+Since commit 5afc45b the sizing comes from the pattern search on the drawn grid, which replaced SLSQP (design note "Design equations and sizing", sections "Optimiser" and "Why not SLSQP"). The table compares it with the SLSQP sizing that was committed up to commit bfc24a1. Every finger is 4 um wide and 0.15 um long, and the loads are res_high_po sections 0.69 um wide, with their nominal resistance from the kit's model equations at 25 C.
+
+| part | SLSQP, up to commit bfc24a1 | pattern search, from commit 5afc45b |
+|---|---|---|
+| unit nfet, pfet | 2 and 8 fingers | 3 and 6 fingers |
+| switch to in, nfet and pfet | 32 and 9 fingers | 32 and 1 finger |
+| switch to vb, nfet and pfet | 6 and 13 fingers | 1 and 1 finger |
+| replica nfet, pfet | 1 and 4 fingers | 2 and 4 fingers |
+| Rup, Rdn | 2 sections of 4.605 um a side, 1.35 kOhm | 2 sections of 2.97 um a side, 963 Ohm |
+
+Rf (10 kOhm), the vb decoupling capacitor and the control inverters are the same in both. The units are back at the 3 and 6 fingers of the hand sizing, which is also where the search starts. The smallest margin of the sizing is gain_max_698 at ss_hot (13 dB predicted against at least 12 dB, 1.01 times its 1 dB target, sizing report section "Margins"). Once every target holds, the search ranks candidates by their flatness, and this gain row is the one with the least room left to give up for it. The predicted flatness at code 3 and ss_hot is 1.27 dB, against 1.80 dB for the SLSQP sizing with the same model (design note "Design equations and sizing", section "Why not SLSQP").
+
 ## Extracted figures
 
-Code 3 gain, steps, supply current and noise on the extracted netlist (R and C) of the optimiser's sizing, from `signoff run signoff/tvws-rf-amp.toml` through `.ci/run` in a clean clone at commit e31e695.
+The figures in this section and the next two come from `signoff run signoff/tvws-rf-amp.toml -j 4` on the work tree that became commit 5afc45b, run folder `build/signoff/resized/tvws-rf-amp`. The run passed lock, rebuilt, lef, lvs (62 devices and 7 ports match), drc, pex and spec (30 of 30 items), and ended SIGNOFF OPEN because 2 of the 9 planted faults are not caught (see "Planted faults"). Its drc check reports that antenna rules are not run and that density rules run only on cells marked for them, and the run gives no reason for either.
+
+Code 3 gain, steps, supply current and noise on the extracted netlist (R and C), from that run (`spec/values.csv` in the run folder):
 
 | corner | gain 470 MHz | gain 698 MHz | steps 1, 2, 3 at 470 MHz | steps 1, 2, 3 at 698 MHz | current | noise 470 MHz | noise 698 MHz |
 |---|---|---|---|---|---|---|---|
-| tt | 17.03 dB | 16.21 dB | 6.02, 6.09, 6.21 dB | 6.00, 6.06, 6.17 dB | 3.23 mA | 1.06 nV/rtHz | 1.04 nV/rtHz |
-| ss_hot | 14.90 dB | 13.05 dB | 6.07, 6.08, 6.17 dB | 5.99, 5.99, 6.05 dB | 1.93 mA | 1.66 nV/rtHz | 1.70 nV/rtHz |
-| ff_cold | 15.45 dB | 15.19 dB | 5.99, 6.04, 6.15 dB | 5.98, 6.03, 6.13 dB | 5.82 mA | 0.85 nV/rtHz | 0.81 nV/rtHz |
-| sf | 16.84 dB | 16.02 dB | 6.03, 6.10, 6.21 dB | 6.00, 6.08, 6.17 dB | 2.93 mA | 1.06 nV/rtHz | 1.03 nV/rtHz |
-| fs | 16.99 dB | 16.00 dB | 6.02, 6.07, 6.13 dB | 5.99, 6.02, 6.04 dB | 3.52 mA | 1.16 nV/rtHz | 1.15 nV/rtHz |
+| tt | 16.86 dB | 16.14 dB | 6.03, 6.21, 6.53 dB | 5.95, 6.17, 6.55 dB | 3.59 mA | 1.02 nV/rtHz | 1.00 nV/rtHz |
+| ss_hot | 14.42 dB | 13.05 dB | 5.86, 6.14, 6.57 dB | 5.78, 6.04, 6.38 dB | 2.24 mA | 1.53 nV/rtHz | 1.53 nV/rtHz |
+| ff_cold | 15.78 dB | 15.53 dB | 6.07, 6.15, 6.31 dB | 6.05, 6.15, 6.35 dB | 6.31 mA | 0.83 nV/rtHz | 0.79 nV/rtHz |
+| sf | 16.62 dB | 15.89 dB | 6.02, 6.16, 6.39 dB | 5.99, 6.15, 6.42 dB | 3.29 mA | 1.02 nV/rtHz | 1.00 nV/rtHz |
+| fs | 16.99 dB | 16.21 dB | 5.95, 6.22, 6.69 dB | 5.85, 6.15, 6.62 dB | 3.88 mA | 1.08 nV/rtHz | 1.05 nV/rtHz |
 
-The 30 mismatch samples at tt gave steps from 5.84 to 6.28 dB, reverse isolation was at least 41.6 dB (ss_hot), and the stretch flatness reached 1.85 dB at ss_hot. The block measures 6,982 um2, about 136 um by 51 um, so it meets the stretch area row but not the 60 um side goal of the plan.
+In the same run the 30 mismatch samples at tt gave steps from 5.82 to 6.66 dB, and reverse isolation was at least 40.54 dB (code 3, 698 MHz, ss_hot). The stretch flatness is met at code 0 at every corner (0.99 dB at ss_hot) and missed at ss_hot from code 1 up, reaching 1.37 dB at code 3. The block measures 6,982 um2 (136.14 um by 51.285 um), so it meets the stretch area row but not the 60 um side goal of the plan.
 
-The tone testbench measured IIP3 on the same layout's extracted netlist in the CI run of commit d9c7a8e. The row asks for at least -5 dBm, and ss_hot is the worst corner with 5 dB to spare.
+The tone testbench of the same run measured IIP3 at code 3 at two levels, and the row takes the lower of the two intercepts. The row asks for at least -5 dBm, and ss_hot is the worst corner with 5.85 dB to spare.
 
 | corner | IIP3 | IIP3 at -30 and -24 dBm a tone | IM3 slope |
 |---|---|---|---|
-| tt | 4.73 dBm | 4.91, 4.73 dBm | 3.06 |
-| ss_hot | 0.04 dBm | 0.04, 0.96 dBm | 2.69 |
-| ff_cold | 14.04 dBm | 14.24, 14.04 dBm | 3.07 |
-| sf | 5.33 dBm | 5.48, 5.33 dBm | 3.05 |
-| fs | 2.70 dBm | 2.70, 2.73 dBm | 2.98 |
+| tt | 4.31 dBm | 4.43, 4.31 dBm | 3.04 |
+| ss_hot | 0.85 dBm | 1.27, 0.85 dBm | 3.13 |
+| ff_cold | 11.33 dBm | 11.79, 11.33 dBm | 3.15 |
+| sf | 4.42 dBm | 4.55, 4.42 dBm | 3.04 |
+| fs | 2.06 dBm | 2.31, 2.06 dBm | 3.08 |
 
-The model of the sizing report, with the wiring allowance read from the earlier layout, gave the code 3 gain within 0.13 dB and the noise within 3.5 % of these figures at every corner. Its supply current is 3 to 10 % above the extracted one, because the allowance leaves the DC drop in the source wiring out.
+## Prediction against extraction
+
+The sizing report's figures (sections "Predicted rows" and "Every code") against the extracted ones of the same run (run folder `build/signoff/resized/tvws-rf-amp`). Gains and steps are in dB, noise in nV/rtHz and current in mA.
+
+| figure | tt, predicted | tt, extracted | ss_hot, predicted | ss_hot, extracted | fs, predicted | fs, extracted |
+|---|---|---|---|---|---|---|
+| gain_max_470 | 16.8 | 16.9 | 14.3 | 14.4 | 17.0 | 17.0 |
+| gain_max_698 | 16.1 | 16.1 | 13.0 | 13.0 | 16.3 | 16.2 |
+| step1_698 | 6.01 | 5.95 | 6.01 | 5.78 | 6.00 | 5.85 |
+| step3_470 | 6.25 | 6.53 | 6.41 | 6.57 | 6.42 | 6.69 |
+| step3_698 | 6.31 | 6.55 | 6.30 | 6.38 | 6.42 | 6.62 |
+| noise_470 | 1.01 | 1.02 | 1.53 | 1.53 | 1.07 | 1.08 |
+| supply_current_c3 | 3.83 | 3.59 | 2.33 | 2.24 | 4.14 | 3.88 |
+| flatness_c3 | 0.677 | 0.726 | 1.27 | 1.37 | 0.703 | 0.781 |
+
+The model still gives the code 3 gain within 0.14 dB and the noise within 2.8 % at every corner, much as it did for the SLSQP sizing (0.13 dB and 3.5 % on `signoff run signoff/tvws-rf-amp.toml` through `.ci/run` in a clean clone at commit e31e695).
+
+The steps and the flatness sit further from the prediction than before.
+
+- Step 3 on the extracted netlist lies 0.08 to 0.28 dB above the prediction at every corner, and step 1 at ss_hot lies 0.19 dB (470 MHz) and 0.23 dB (698 MHz) below it. With the SLSQP sizing every step came within 0.13 dB of its prediction (its sizing report at commit bfc24a1 against the same CI run of commit e31e695).
+- Step 3 reaches 6.69 dB at fs and 470 MHz, 0.31 dB from the 7 dB limit, against 6.42 dB predicted. The optimiser's 0.5 dB step target is therefore not held after extraction there, nor for step 3 at fs and 698 MHz (6.62 dB), at tt (6.53 and 6.55 dB) and at ss_hot and 470 MHz (6.57 dB).
+- Under mismatch, step3_698_mc reaches 6.66 dB against 6.47 dB predicted with vb high, 0.34 dB from the limit.
+- The flatness at ss_hot and code 3 is 1.37 dB extracted against 1.27 dB predicted.
+
+The predicted supply current lies above the extracted one at every corner, by 4 % at ss_hot to 11 % at ff_cold (7 % at tt), because the wiring allowance leaves the DC drop in the source wiring out. Reverse isolation at code 3 and 698 MHz is 1.7 to 2.3 dB below the prediction and keeps 10.5 dB of margin. Every row still passes.
+
+The wiring allowance was read from the layout of commit 710952b and is held for every new sizing (design note "Design equations and sizing", section "Wiring allowance"). We have not traced which part of the new layout's wiring moves step 3.
+
+## Planted faults
+
+The four layout faults are planted through signoff as nine entries, with the patches in `tests/faults/`. In the same run (run folder `build/signoff/resized/tvws-rf-amp`, each entry under `faults/`) 7 of the 9 were caught:
+
+| entry | caught | figure |
+|---|---|---|
+| half-width-slice-lvs | yes | S0's nfet W = 12 um in the schematic, 6 um in the layout |
+| half-width-slice-step1-470, -step1-698 | yes | step 1 from 7.52 to 8.17 dB at 470 MHz and 7.41 to 8.12 dB at 698 MHz, outside the limit at every corner (predicted at least 7.57 dB) |
+| half-length-load-lvs | yes | Rup and Rdn L = 2.97 um in the schematic, 1.485 um in the layout |
+| half-length-load-gain-max-698 | yes | 11.62 dB at ss_hot, under the 12 dB limit (predicted 11.34 dB) |
+| output-short-lvs | yes | the ports out and vdd are shorted |
+| output-short-gain-max-470, -supply-current-c3 | no | signoff can't extract a layout with out shorted to vdd |
+| guard-ring | yes | the guard-ring check prints "no p+ tap" |
+
+Each entry runs only its own row. The step 1 figures of the half-width fault come from the entry that judges them, against the nfet column of the sizing report's section "Planted faults, predicted":
+
+| corner | step1_470, extracted | step1_470, predicted | step1_698, extracted | step1_698, predicted |
+|---|---|---|---|---|
+| tt | 7.90 dB | 7.72 dB | 7.76 dB | 7.68 dB |
+| ss_hot | 7.52 dB | 7.68 dB | 7.41 dB | 7.64 dB |
+| ff_cold | 8.17 dB | 7.71 dB | 8.12 dB | 7.69 dB |
+| sf | 8.00 dB | 7.80 dB | 7.92 dB | 7.78 dB |
+| fs | 7.70 dB | 7.62 dB | 7.55 dB | 7.57 dB |
+
+The least extracted figure is 7.41 dB (step1_698 at ss_hot), 0.41 dB over the limit, where the report predicted its least at fs (7.57 dB). The half-length load leaves gain_max_698 above 12 dB at every corner except ss_hot, as predicted.
+
+The two output-short spec entries are on the pending list (`signoff/pending`). signoff can't extract a layout whose ports `out` and `vdd` are shorted, so the rows get no value and the entries are not counted as caught. lvs catches the short (entry output-short-lvs).
 
 ## Hand sizing up to commit dfcd62c
 

@@ -34,6 +34,11 @@ Every binding row holds its target margin at every corner.
 | supply_current | 10 % |
 | isolation | 1 dB |
 
+## Search
+
+The pattern search from its fixed start ended after 21 polls, when no move beat the point reached.
+These variables sit at an end of their range, where the search could not go further: switch_in_n at its highest (32 fingers), switch_in_p at its lowest (1 finger), switch_vb_n at its lowest (1 finger), switch_vb_p at its lowest (1 finger).
+
 ## Predicted rows
 
 | row | limit | tt | ss_hot | ff_cold | sf | fs | smallest margin |
