@@ -47,13 +47,14 @@ tables-benchmark: $(VENV)/installed
 # SIZING
 # size-NAME sizes the block afresh and fails when the committed sizing differs from it, so the design that is
 # drawn and signed off is always the optimiser's. resize-NAME writes the committed copy.
+# $(call same-sizing,NAME,FOLDER,WHY) fails, saying why, when FOLDER holds another sizing than designs/NAME.
+same-sizing = @for file in sizing.json sizing.md; do \
+		cmp -s designs/$(1)/$$file $(2)/$$file || { echo "designs/$(1)/$$file differs from $(2)/$$file: $(3)" >&2; exit 1; }; \
+	done
+
 $(addprefix size-,$(DESIGNS)): size-%: tables
 	$(BIN)/broadstep size specs/$*.toml --out build/$*/sizing
-	@for file in sizing.json sizing.md; do \
-		cmp -s designs/$*/$$file build/$*/sizing/$$file || { \
-			echo "designs/$*/$$file is not what the optimiser writes, see build/$*/sizing (make resize-$*)" >&2; \
-			exit 1; }; \
-	done
+	$(call same-sizing,$*,build/$*/sizing,it is not what the optimiser writes (make resize-$*))
 
 $(addprefix resize-,$(DESIGNS)): resize-%: tables
 	$(BIN)/broadstep size specs/$*.toml
@@ -222,11 +223,7 @@ perturbed-tables: $(PERTURBED)/built
 
 $(addprefix size-perturbed-,$(DESIGNS)): size-perturbed-%: $(PERTURBED)/built
 	$(BIN)/broadstep size specs/$*.toml --tables $(PERTURBED) --out build/$*/sizing-perturbed
-	@for file in sizing.json sizing.md; do \
-		cmp -s designs/$*/$$file build/$*/sizing-perturbed/$$file || { \
-			echo "build/$*/sizing-perturbed/$$file differs from designs/$*/$$file: the sizing moves with the last bits of the tables" >&2; \
-			exit 1; }; \
-	done
+	$(call same-sizing,$*,build/$*/sizing-perturbed,the sizing moves with the last bits of the tables)
 
 size-perturbed: size-perturbed-$(DESIGN)
 

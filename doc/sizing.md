@@ -62,7 +62,7 @@ The sizing report says how many polls the search took, whether it stopped at its
 
 Up to commit bfc24a1 the optimiser was SLSQP on relaxed finger counts, rounded afterwards. Its path followed finite-difference gradients of a max-min objective, so the last bits of the model moved it. On device tables scaled by a seeded relative error of 1e-12 (`tests/perturb_tables.py`, seeds 1 to 3), its relaxed widest-margin point of mixer-first-buffer moved by up to half a finger (switch_vb_p 3.06 against 2.58), and the old optimiser wrote two different sizings of mixer-first-buffer from the tables and the three perturbed sets, neither of them the committed one. tvws-rf-amp held. The pattern search wrote the same `sizing.json` and `sizing.md` for both designs from the tables, from the same four perturbed sets (seeds 1 to 3 and the seed of `make size-perturbed`), and with OpenBLAS held to its Prescott kernels (`OPENBLAS_CORETYPE=Prescott`). These were one-process runs of `optimise.size` and `optimise.write` on the work tree of this change.
 
-The pattern search also found flatter sizings than SLSQP did. With the same model the committed SLSQP sizings reached 1.80 dB (tvws-rf-amp) and 1.42 dB (mixer-first-buffer) of flatness at ss_hot, against 1.27 and 1.34 dB now, with every target held.
+The pattern search also found flatter sizings than SLSQP did. With the same model (`optimise.evaluate` at commit 5afc45b on the committed sizing files of commits bfc24a1 and 5afc45b) the SLSQP sizings reached 1.80 dB (tvws-rf-amp) and 1.42 dB (mixer-first-buffer) of flatness at ss_hot, against 1.27 and 1.34 dB now, with every target held.
 
 ## Model check
 
