@@ -44,7 +44,7 @@ Each design is one TOML file in `specs/`. Every quantity is a `{value, unit}` pa
 | `gain.step` | above 0 dB, and inside the step row of the limits |
 | `two_tone.first`, `two_tone.second` and both IM3 products | inside the band |
 
-The supply and temperature range is the span of the kit's own corners for its 1.8 V cells (the sky130_fd_sc_hd Liberty files run from 1.28 to 1.95 V and from -40 to 100 C), and no corner of the kit runs them above 1.95 V. The band ceiling is a tenth of the inverter's fT at its trip point at ss_hot, 12.4 GHz in the device tables for the finger ratio of tvws-rf-amp (3 nfet to 6 pfet fingers), rounded down to a whole GHz. A feedback amplifier with 12 dB of closed-loop gain and a picofarad-class load loses its flatness well before that. `tests/test_spec.py` reads the Liberty file names and the device tables and fails when either bound no longer follows from them.
+The supply and temperature range is the span of the kit's own corners for its 1.8 V cells (the sky130_fd_sc_hd Liberty files run from 1.28 to 1.95 V and from -40 to 100 C), and no corner of the kit runs them above 1.95 V. The band ceiling is a tenth of the inverter's fT at its trip point at ss_hot, 12.4 GHz in the device tables for the finger ratio of tvws-rf-amp (3 nfet to 6 pfet fingers, as `tests/test_spec.py` computes it at commit 5afc45b), rounded down to a whole GHz. A feedback amplifier with 12 dB of closed-loop gain and a picofarad-class load loses its flatness well before that. `tests/test_spec.py` reads the Liberty file names and the device tables and fails when either bound no longer follows from them.
 
 ## Flow
 

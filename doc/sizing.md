@@ -56,7 +56,7 @@ A candidate is ranked by its margins over target, each capped at 1 and taken sma
 
 A pattern search starts from a fixed point (unit fingers 3 and 6, switches to `in` 12 and 2, switches to `vb` 4 and 8, 2.4 kOhm). Each poll moves every finger count up and down by its step, and solves the load of each move again with a pattern search on the load grid (steps of 16, 4 and 1 grid points) from the current load. The best move is taken when it beats the current point. Steps start at an eighth of each count's range and halve when no move helps. Once no move of one finger helps, every pair of one-finger moves is polled. The search ends when none helps, or after 400 polls. The candidates of a poll are scored on `--jobs` processes (every core by default), and the result does not depend on their number.
 
-The sizing report says how many polls the search took, whether it stopped at its limit, and which variables it left at an end of their range. Both committed sizings end with switch_in_n at 32 fingers, and mixer-first-buffer's load at 500 Ohm a side. A search with those bounds widened found flatter points for both designs (design review, row P1), but flatness is a stretch row, and a wider switch adds to Cin and to the area. We kept the bounds and have not weighed that trade. A specification that no sizing meets ends with an error that names the row, the corner and the best figure reached, and nothing is written. There is no random start. `make -j2 resize-tvws-rf-amp resize-mixer-first-buffer` took 95 s of wall time and 9.7 minutes of CPU on 8 cores, about 4.8 minutes of CPU a design.
+The sizing report says how many polls the search took, whether it stopped at its limit, and which variables it left at an end of their range. Both committed sizings end with switch_in_n at 32 fingers, and mixer-first-buffer's load at 500 Ohm a side. A search with those bounds widened found flatter points for both designs (design review, row P1), but flatness is a stretch row, and a wider switch adds to Cin and to the area. We kept the bounds and have not weighed that trade. A specification that no sizing meets ends with an error that names the row, the corner and the best figure reached, and nothing is written. There is no random start. `make -j2 resize-tvws-rf-amp resize-mixer-first-buffer`, run on the work tree that became commit 5afc45b, took 95 s of wall time and 9.7 minutes of CPU on 8 cores, about 4.8 minutes of CPU a design.
 
 ### Why not SLSQP
 
