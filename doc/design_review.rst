@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it and reported faults that they could show. A second review of the plan added two cases (R1 and R2 below), the extractions of the layout added three (E1 to E3), the first run of the optimiser added one (S1), the review of the testbench change after the first extractions added five (B1 to B5), and the review of the sizing search that replaced SLSQP added five (P1 to P5). Each finding keeps its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it and reported faults that they could show. A second review of the plan added two cases (R1 and R2 below), the extractions of the layout added three (E1 to E3), the first run of the optimiser added one (S1), the review of the testbench change after the first extractions added five (B1 to B5), the review of the sizing search that replaced SLSQP added five (P1 to P5), and a run off the corners added one (O1). Each finding keeps its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,8 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - low
      - The sizing report says after how many polls the search ended and whether it stopped at its limit (400 polls, against 21 and 22 for the committed sizings).
      - ``tests/test_optimise.py`` (the report lines of a converged and a stopped search, and a search held to two polls).
+   * - O1
+     - Supply and temperature crossings off the specification's corners fail rows of tvws-rf-amp, such as slow transistors at 1.6 V and -40 C.
+     - low
+     - None to the circuit. The datasheets and README say where the rows hold.
+     - ``tests/test_datasheet.py``

@@ -1,6 +1,7 @@
 import csv
 import json
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import gdstk
@@ -124,6 +125,69 @@ def test_row_without_value_is_listed_as_not_measured(read, sized, tmp_path, tool
     assert "- iip3 has no value in the run: 5 of 5 runs gave no value" in text
 
 
+# OPERATING CONDITIONS
+def corner(name, process, vdd, temp):
+    return spec.Corner(name, process, vdd, temp, "typ", "typ")
+
+
+def test_supply_reach_names_the_corners_at_each_end(read):
+    expected = "1.6 V is covered only with slow transistors at 100 C, and 1.95 V only with fast transistors at -40 C."
+    assert datasheet.supply_reach(read) == expected
+    assert datasheet.supply_reach(replace(read, corners=tuple(reversed(read.corners)))) == expected
+
+
+def test_supply_reach_leaves_out_an_end_at_the_nominal_supply(read):
+    corners = (corner("tt", "tt", 1.8, 25), corner("ff_cold", "ff", 1.95, -40), corner("ff_hot", "ff", 1.95, 100),
+               corner("fs_cold", "fs", 1.95, -40))
+    assert datasheet.supply_reach(replace(read, corners=corners)) == (
+        "1.95 V is covered only with fast transistors at -40 C or fast transistors at 100 C or fast nfets and slow "
+        "pfets at -40 C.")
+    assert datasheet.supply_reach(replace(read, corners=corners[:1])) == ""
+
+
+def test_corner_count_in_words():
+    assert datasheet.counted(1, "corner") == "the corner"
+    assert datasheet.counted(5, "corner") == "the five corners"
+    assert datasheet.counted(12, "corner") == "the 12 corners"
+
+
+def test_fixture_datasheet_says_where_the_rows_hold(read, sized, tmp_path, tools):
+    text = write(read, sized, tmp_path)[0].read_text()
+    assert table_rows(text)["vdd"][2] == "1.8 V. The rows hold at the five corners under Operating conditions only."
+    assert ("over the band from 470 to 698 MHz. 1.6 V is covered only with slow transistors at 100 C, and 1.95 V only "
+            "with fast transistors at -40 C. Slow transistors at 1.6 V and -40 C fail the maximum gain, step and noise "
+            "rows, and fast transistors at 1.95 V and 100 C fail the supply current row.\n") in text
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "specs").glob("*.toml")), ids=lambda path: path.stem)
+def test_committed_datasheet_holds_the_generated_conditions(path):
+    # The committed sheets were not written again when these words changed, so the part that needs no run is held
+    # to the generator here.
+    design = spec.load(path)
+    relative = str(path.relative_to(ROOT))
+    committed = (ROOT / "views" / design.name / "datasheet.md").read_text()
+    conditions = "\n".join(datasheet.conditions_section(design, datasheet.spec_words(path, "off_corners")))
+    assert conditions in committed
+    no_run = datasheet.Run(None, "", "", "", (), (), (), {}, None)
+    vdd = next(row for row in datasheet.ports_section(design, no_run) if row.startswith("| vdd"))
+    assert vdd in committed.splitlines()
+    assert relative in committed.splitlines()[0]
+
+
+def test_off_corners_that_is_no_text_fails(tmp_path):
+    path = tmp_path / "spec.toml"
+    path.write_text(SPEC.read_text().replace('off_corners = "', 'off_corners = 3 # "'))
+    with pytest.raises(DatasheetError, match="'off_corners' must be a text, it is 3"):
+        datasheet.spec_words(path, "off_corners")
+
+
+def test_spec_without_off_corners_gives_the_corners_alone(read, tmp_path):
+    path = tmp_path / "spec.toml"
+    path.write_text("".join(line for line in SPEC.read_text().splitlines(True) if not line.startswith("off_corners")))
+    assert datasheet.spec_words(path, "off_corners") == ""
+    assert datasheet.conditions_section(read, "")[2].endswith("1.95 V only with fast transistors at -40 C.")
+
+
 # BROKEN RUNS
 def test_missing_row_in_values_fails(capsys, tmp_path, monkeypatch):
     run = run_copy(tmp_path)
@@ -185,8 +249,6 @@ def test_sweep_grid_holds_the_band_edges(read):
 
 
 def test_sweep_refuses_a_band_outside_its_span(read):
-    from dataclasses import replace
-
     with pytest.raises(sweep.SweepError, match="does not lie inside the sweep"):
         sweep.grid(replace(read, band=(200e6, 698e6)))
 

@@ -44,7 +44,7 @@ Each design is one TOML file in `specs/`. Every quantity is a `{value, unit}` pa
 | `gain.step` | above 0 dB, and inside the step row of the limits |
 | `two_tone.first`, `two_tone.second` and both IM3 products | inside the band |
 
-The supply and temperature range is the span of the kit's own corners for its 1.8 V cells (the sky130_fd_sc_hd Liberty files run from 1.28 to 1.95 V and from -40 to 100 C), and no corner of the kit runs them above 1.95 V. The band ceiling is a tenth of the inverter's fT at its trip point at ss_hot, 12.4 GHz in the device tables for the finger ratio of tvws-rf-amp (3 nfet to 6 pfet fingers, as `tests/test_spec.py` computes it at commit 5afc45b), rounded down to a whole GHz. A feedback amplifier with 12 dB of closed-loop gain and a picofarad-class load loses its flatness well before that. `tests/test_spec.py` reads the Liberty file names and the device tables and fails when either bound no longer follows from them.
+The supply and temperature range is the span of the kit's own corners for its 1.8 V cells (the sky130_fd_sc_hd Liberty files run from 1.28 to 1.95 V and from -40 to 100 C), and no corner of the kit runs them above 1.95 V. These are the bounds that the reader accepts for a corner, not an operating range. A design meets its rows at the corners of its specification file only. The band ceiling is a tenth of the inverter's fT at its trip point at ss_hot, 12.4 GHz in the device tables for the finger ratio of tvws-rf-amp (3 nfet to 6 pfet fingers, as `tests/test_spec.py` computes it at commit 5afc45b), rounded down to a whole GHz. A feedback amplifier with 12 dB of closed-loop gain and a picofarad-class load loses its flatness well before that. `tests/test_spec.py` reads the Liberty file names and the device tables and fails when either bound no longer follows from them.
 
 ## Flow
 
@@ -118,11 +118,11 @@ The Verilog-A check (`broadstep va-check specs/NAME.toml`) runs the ac, noise an
 
 IIP3 at code 3 reads 4.31 dBm for the transistors and 4.00 dBm for the model, 0.31 dB apart. A copy of the rendered tone testbench at a 10 ps step, run once and not kept, gave the model 4.29 dBm, so the difference is the error of the 150 ps step on the model, not of the fit. The noise of the model lies 0.01 to 0.03 % high, because the noise figures are referred to the source through the 10 nF block and the model takes them as the noise at `in`. On the earlier model of commit 1c78dc2 the check took 2.1 s of wall time and 3.7 s of CPU while a CI run shared the machine (a load average of about 2 on 8 cores). Its three ngspice runs took 0.1 s of that, and the rest is Python starting up and importing the package.
 
-The datasheet in `views/NAME/datasheet.md` is generated and committed like the other views, and `make datasheet DESIGN=NAME` writes it after a sign-off run. The target extracts the layout of the last build with `signoff extract`, runs the sweep and then `broadstep datasheet specs/NAME.toml`. The datasheet is made from the specification, the committed sizing, the sign-off run (`report.json`, `spec/values.csv` and the run logs of the ac, noise and iso testbenches) and the sweep. It gives the ports, every row of the spec check with its limit, worst figure, corner and margin, the figures of every code at every corner, the spread of the steps over the mismatch samples, the area and supply current, the swept figures, and the rows that have no value. It names the commit and the run it was made from. `broadstep datasheet` stops with one line when the run lacks a row, a section or a log, when a line of `values.csv` can't be read, or when the report and the values disagree on a worst figure, a limit or a verdict. The plots are SVG files from matplotlib with a fixed hash salt and no date, and the layout is a PNG drawn by KLayout's LayoutView with the kit's layer colours, so two writes from the same inputs give the same bytes.
+The datasheet in `views/NAME/datasheet.md` is generated and committed like the other views, and `make datasheet DESIGN=NAME` writes it after a sign-off run. The target extracts the layout of the last build with `signoff extract`, runs the sweep and then `broadstep datasheet specs/NAME.toml`. The datasheet is made from the specification, the committed sizing, the sign-off run (`report.json`, `spec/values.csv` and the run logs of the ac, noise and iso testbenches) and the sweep. It gives the ports, the corners at which the rows hold (with the specification's `off_corners` text on crossings that fail, where it has one), every row of the spec check with its limit, worst figure, corner and margin, the figures of every code at every corner, the spread of the steps over the mismatch samples, the area and supply current, the swept figures, and the rows that have no value. It names the commit and the run it was made from. `broadstep datasheet` stops with one line when the run lacks a row, a section or a log, when a line of `values.csv` can't be read, or when the report and the values disagree on a worst figure, a limit or a verdict. The plots are SVG files from matplotlib with a fixed hash salt and no date, and the layout is a PNG drawn by KLayout's LayoutView with the kit's layer colours, so two writes from the same inputs give the same bytes.
 
 The sweep (`broadstep sweep specs/NAME.toml`, `--netlist` for another RC netlist) has testbenches of its own that drive `in` as the ac testbench does. At tt, ss_hot and ff_cold it gives the gain of every code from 300 MHz to 1 GHz and Cin of every code over the band from one ac analysis, and the input-referred noise of codes 0 and 3 over the band, on a 2 MHz grid that holds both band edges. Each corner has an ac run and a noise run in folders of their own under `build/NAME/sweep/CORNER/`, one thread each, and the six run at once. The figures go to `build/NAME/sweep/CORNER.csv`, and `sweep.json` names the netlist with its sha256 and gives the CPU time of each run. The sweep leaves out sf and fs, the noise of codes 1 and 2, the isolation and the IIP3, which only the sign-off run gives.
 
-The committed datasheets of both designs were made from their sign-off runs on the work tree that became commit 5afc45b, copied into `build/signoff/resized/NAME` (`make datasheet DESIGN=NAME RUN=build/signoff/resized/NAME`, signoff 1.6c), with the sweep on a new extraction of the same layout. At the band edges the swept gain of tvws-rf-amp lies within 0.0084 dB of that run's ac testbench, because two extractions of one layout differ in the last digits. On the earlier datasheet of mixer-first-buffer (commit bdcbed2), with no other job on the 8 cores, `make datasheet` took 60 s of wall time and 222 s of CPU. Of that, the six runs of the sweep took 44 s of wall time and 203 s of CPU, `signoff extract` about 13 s and `broadstep datasheet` 2.7 s of wall time. `tests/test_datasheet.py` runs the generator on a cut of the same run and of the earlier sweep (`tests/cases/datasheet/`) and runs the sweep on the schematic against the ac and noise testbenches at tt.
+The committed datasheets of both designs were made from their sign-off runs on the work tree that became commit 5afc45b, copied into `build/signoff/resized/NAME` (`make datasheet DESIGN=NAME RUN=build/signoff/resized/NAME`, signoff 1.6c), with the sweep on a new extraction of the same layout. Their `vdd` row and the text of their operating conditions were later brought to what the present generator writes, without a new run, and `tests/test_datasheet.py` holds both to the generator. At the band edges the swept gain of tvws-rf-amp lies within 0.0084 dB of that run's ac testbench, because two extractions of one layout differ in the last digits. On the earlier datasheet of mixer-first-buffer (commit bdcbed2), with no other job on the 8 cores, `make datasheet` took 60 s of wall time and 222 s of CPU. Of that, the six runs of the sweep took 44 s of wall time and 203 s of CPU, `signoff extract` about 13 s and `broadstep datasheet` 2.7 s of wall time. `tests/test_datasheet.py` runs the generator on a cut of the same run and of the earlier sweep (`tests/cases/datasheet/`) and runs the sweep on the schematic against the ac and noise testbenches at tt.
 
 ## Folders
 

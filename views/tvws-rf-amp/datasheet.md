@@ -14,7 +14,7 @@ This sheet was generated at commit 5afc45b from the sign-off run in `build/signo
 | b1 | input | code bit 1, asserted at vdd from code 1 up |
 | b2 | input | code bit 2, asserted at vdd from code 2 up |
 | b3 | input | code bit 3, asserted at vdd from code 3 up |
-| vdd | supply | 1.8 V, 1.6 to 1.95 V over the corners |
+| vdd | supply | 1.8 V. The rows hold at the five corners under Operating conditions only. |
 | vss | ground | ground and guard ring |
 
 Code k asserts b1 to bk and connects 2^k of the 8 unit transconductors to `in`.
@@ -28,7 +28,7 @@ Code k asserts b1 to bk and connects 2^k of the 8 unit transconductors to `in`.
 
 ## Operating conditions
 
-Every row must hold at each corner with 0.5 pF on `out`, over the band from 470 to 698 MHz.
+Every row must hold at each corner with 0.5 pF on `out`, over the band from 470 to 698 MHz. 1.6 V is covered only with slow transistors at 100 C, and 1.95 V only with fast transistors at -40 C. Slow transistors at 1.6 V and -40 C fail the maximum gain, step and noise rows, and fast transistors at 1.95 V and 100 C fail the supply current row.
 
 | corner | process | vdd (V) | temperature (C) | resistors and capacitors |
 |---|---|---|---|---|
